@@ -48,10 +48,23 @@ signoff: $(LOGIC)
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	! grep -i '^error' build/layout/magic.log
+	$(PYTHON) scripts/plots/core_layout.py build/layout/core.gds doc/figures/core_layout.png
+
+extract: layout
+	signoff extract signoff/core.toml
+
+# ------------------------------------------------------------------------------
 # Not built yet
 # ------------------------------------------------------------------------------
 
-layout extract model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

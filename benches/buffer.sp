@@ -1,6 +1,6 @@
-raktia buffer: input window and small-signal gain of the output follower
+raktia buffer: input window, small-signal gain and fixed offset of the output follower
 * ------------------------------------------------------------------------------
-* buffer.sp    buffer input window and gain
+* buffer.sp    buffer input window, gain and offset
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
@@ -8,7 +8,7 @@ raktia buffer: input window and small-signal gain of the output follower
 * ------------------------------------------------------------------------------
 vdd     vdd     0      {vdd}
 ibias   vdd     ibias  1u
-vin     in      0      0.75
+vin     in      0      {0.5*vdd}
 
 * vsupply reads the buffer current alone, because the tail current falls once
 * the tail leaves saturation while the follower gain still looks healthy.
@@ -17,28 +17,35 @@ vsupply vdd     vddbuf 0
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-xbias ibias vbn vbp vdd 0 bias_tree
+* rst_n is tied high, so the bias filter's bypass stays open.
+xbias ibias vdd vbn vdd 0 bias_tree
 xbuf  in out vbn vddbuf 0 buffer
 cload out 0 2p
 
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
-* The window is the input range around 0.75 V in which the slope stays at least
-* 0.98 of its value at 0.75 V and the buffer current stays at least 0.9 of its
+* offset_mv is out - in at vclamp (0.5 vdd), the centre of the v3 swing. The
+* window is the input range around vclamp in which the slope stays at least
+* 0.98 of its value there and the buffer current stays at least 0.9 of its
 * value there. A 10% current loss puts the tail V_DS near 80 mV at ss, 0 C.
 .control
 set num_threads=1
 
 let start = 0.2
-let stop  = 1.3
 let step  = 0.002
+
+op
+let centre    = 0.5 * v(vdd)
+let offset_mv = (v(out) - v(in)) * 1e3
+let stop      = v(vdd) - 0.1
+
 dc vin $&start $&stop $&step
 
 let slope   = deriv(v(out))
 let current = i(vsupply)
 let last    = length(slope) - 1
-let middle  = floor((0.75 - start) / step + 0.5)
+let middle  = floor((op1.centre - start) / step + 0.5)
 let slope_middle   = slope[middle]
 let current_middle = current[middle]
 
@@ -82,8 +89,10 @@ end
 
 let low_edge  = v(in)[lower]
 let high_edge = v(in)[upper]
+let offset    = op1.offset_mv
 echo "low_v = $&low_edge"
 echo "high_v = $&high_edge"
 echo "gain = $&slope_middle"
+echo "offset_mv = $&offset"
 .endc
 .end

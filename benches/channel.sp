@@ -9,9 +9,11 @@ raktia channel: seven frames from -6 to +6 nA on the transistor channel
 * ------------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
 ibias   vdd    ibias  1u
-vrefsrc vrs    0      0.65
+vrefsrc vrs    0      0.6
 rref    vrs    vref   10k
-vclsrc  vcs    0      {0.45*vdd}
+vpsrc   vps    0      0.85
+rpre    vps    vpre   10k
+vclsrc  vcs    0      {0.5*vdd}
 rclamp  vcs    vclamp 10k
 vclk    clks   0      pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk    clks   clk    1k
@@ -27,7 +29,7 @@ vguide  guide  0      pwl(0 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 1
 +                         4n 0 4.25n 1 4.5n 0 4.75n 1 5n 0 500n 0) r=0 td=0.5u
 
 * Bench electrode. Frame f's current starts in cycle 15 of frame f-1.
-vsol    sol    0      0.65
+vsol    sol    0      0.6
 rsol    sol    el     100k
 cdl     el     iin    0.5p
 ifar    el     iin    pwl(0 0
@@ -42,17 +44,17 @@ ifar    el     iin    pwl(0 0
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-xdut iin vref vclamp ibias clk rst_n out valid vdd 0 channel
+xdut iin vref vpre vclamp ibias clk rst_n out valid vdd 0 channel
 cadc out 0 2p
 
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
-.options method=gear
+.options method=gear klu
 .control
 set num_threads=1
-save v(out) v(vclamp) v(vdd) i(vdd)
+save v(out) v(vclamp) v(vdd) i(vdd) v(xdut.v1)
 tran 20n 136u 0 10n
-write channel.raw v(out) v(vclamp) v(vdd) i(vdd)
+write channel.raw v(out) v(vclamp) v(vdd) i(vdd) v(xdut.v1)
 .endc
 .end

@@ -10,11 +10,13 @@ raktia noise: phase-by-phase .noise with the sampled kT/C terms, an estimate
 * Bench resistors are noiseless, so the figure is the channel's own.
 vdd     vdd    0      {vdd}
 ibias   vdd    ibias  1u
-vrefsrc vrs    0      0.65
+vrefsrc vrs    0      0.6
 rref    vrs    inp    10k noisy=0
-vclsrc  vcs    0      {0.45*vdd}
+vpsrc   vps    0      0.85
+rpre    vps    vpre   10k noisy=0
+vclsrc  vcs    0      {0.5*vdd}
 rclamp  vcs    vclamp 10k noisy=0
-vsol    sol    0      0.65
+vsol    sol    0      0.6
 rsol    sol    el     100k noisy=0
 cdl     el     inn    0.5p
 ifar    el     inn    dc 0 ac 0
@@ -27,11 +29,12 @@ vsample sample 0      {vdd}
 * DUT
 * ------------------------------------------------------------------------------
 * Blocks as in the channel, with v3 at the top so that its capacitance can be
-* probed. 1 GOhm across C1 (noiseless) gives the integration state a DC
-* operating point.
-xbias ibias vbn vbp vdd 0 bias_tree
-xcore inn inp v1 rst vbn vbp vdd 0 core
-rdc   inn v1 1g noisy=0
+* probed. 1 GOhm from inn to v1 (noiseless) gives the integration state a DC
+* operating point with v1 at vpre.
+xbias ibias vdd vbn vdd 0 bias_tree
+xcore inn inp v1 rst vpre vbn vdd 0 core
+vhold v1 hold 0.25
+rdc   hold inn 1g noisy=0
 xcds  v1 v3 vclamp clamp sample vdd 0 cds_sampler
 xbuf  v3 out vbn vdd 0 buffer
 cadc  out 0 2p
@@ -65,8 +68,8 @@ alter iprobe ac = 1
 ac lin 1 100k 100k
 write noise_hold_c.raw v(v3) v(out)
 alter iprobe ac = 0
-noise v(out) ifar dec 40 1 1g
-setplot previous
-write noise_buffer.raw onoise_spectrum
+noise v(out) ifar dec 40 1 1g 1
+setplot noise1
+write noise_hold.raw all
 .endc
 .end

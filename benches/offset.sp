@@ -9,9 +9,11 @@ raktia offset: input offset at 0 nA with the gain of the same run
 * ------------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
 ibias   vdd    ibias  1u
-vrefsrc vrs    0      0.65
+vrefsrc vrs    0      0.6
 rref    vrs    vref   10k
-vclsrc  vcs    0      {0.45*vdd}
+vpsrc   vps    0      0.85
+rpre    vps    vpre   10k
+vclsrc  vcs    0      {0.5*vdd}
 rclamp  vcs    vclamp 10k
 vclk    clks   0      pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk    clks   clk    1k
@@ -26,26 +28,26 @@ vguide  guide  0      pwl(0 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 1
 +                         2n 0 2.25n 1 2.5n 0 2.75n 1 3n 0 3.25n 1 3.5n 0 3.75n 1
 +                         4n 0 4.25n 1 4.5n 0 4.75n 1 5n 0 500n 0) r=0 td=0.5u
 
-* Bench electrode. Frame 1 is at 0 nA and frame 2 at +6 nA.
-vsol    sol    0      0.65
+* Bench electrode. Frame 0 is at 0 nA and frame 1 at +6 nA.
+vsol    sol    0      0.6
 rsol    sol    el     100k
 cdl     el     iin    0.5p
-ifar    el     iin    pwl(0 0 33u 0 33.005u 6n)
+ifar    el     iin    pwl(0 0 17u 0 17.005u 6n)
 
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-xdut iin vref vclamp ibias clk rst_n out valid vdd 0 channel
+xdut iin vref vpre vclamp ibias clk rst_n out valid vdd 0 channel
 cadc out 0 2p
 
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
-.options method=gear
+.options method=gear klu
 .control
 set num_threads=1
 save v(out) v(vclamp)
-tran 20n 56u 0 10n
+tran 20n 40u 0 10n
 write offset.raw v(out) v(vclamp)
 .endc
 .end

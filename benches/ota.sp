@@ -1,66 +1,89 @@
-raktia ota: DC gain through a closed DC loop at three output levels
+raktia ota: DC gain, output window and bias points through a closed DC loop
 * ------------------------------------------------------------------------------
-* ota.sp    OTA DC gain and latch ratio
+* ota.sp    OTA DC gain, window and operating points
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
 * Force
 * ------------------------------------------------------------------------------
-vdd     vdd  0    {vdd}
-ibias   vdd  ibias 1u
-vrefsrc vrs  0    0.65
-rref    vrs  inp  10k
-vrst    rst  0    0
+vdd     vdd   0     {vdd}
+ibias   vdd   ibias 1u
+vrefsrc vrs   0     0.6
+rref    vrs   inp   10k
+vpsrc   vps   0     0.85
+rpre    vps   vpre  10k
+vrst    rst   0     0
 
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-xbias ibias vbn vbp vdd 0 bias_tree
-xota  inn inp out vbn vbp vdd 0 ota
-xint  inn out rst vdd 0 integrator
+* The integrator in its integration state loads the output as in the channel.
+* vcin sits between the OTA's gate and the rest of inn, so its current is the
+* OTA's own input current.
+xbias ibias vdd vbn vdd 0 bias_tree
+xota  gate inp out vbn vdd 0 ota
+vcin  gate inn dc 0 ac 0
+xint  inn out rst vpre vdd 0 integrator
+cout  out 0 1f
 
 * DC loop. vshift sets the level that out settles to (vref + shift), and the
 * 1 GOhm and 1 F hold inn for any analysis but DC.
-vshift  out  fb   0
+vshift  out  fb   0.25
 rloop   fb   inn  1g
 cloop   inn  0    1
 
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
+* The gain is a difference of microvolts at inn, so the solver tolerances are
+* set far below it.
+.options reltol=1e-6 vntol=1e-10 abstol=1e-14 gmin=1e-15
 .control
 set num_threads=1
 set wr_singlescale
 
+* three output levels, vpre - 0.43, vpre and vpre + 0.43 V
 set names = ( lo mid hi )
 let index = 0
-foreach step -0.34 0 0.34
+foreach shift -0.18 0.25 0.68
   let index = index + 1
   set point = $names[$&index]
-  let level = $step
-  let sweep_start = level - 0.002
-  let sweep_stop  = level + 0.002
+  let sweep_start = $shift - 0.002
+  let sweep_stop  = $shift + 0.002
   dc vshift $&sweep_start $&sweep_stop 0.001
   write ota_{$point}.raw v(out) v(inn) v(inp)
 
-  alter vshift dc = $&level
+  alter vshift dc = $shift
   op
-  let gds_a = @m.xota.xnia.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xota.xpia.msky130_fd_pr__pfet_01v8[gds] + @m.xota.xnda.msky130_fd_pr__nfet_01v8[gds] + @m.xota.xpda.msky130_fd_pr__pfet_01v8[gds] + @m.xota.xnxa.msky130_fd_pr__nfet_01v8[gds] + @m.xota.xpxa.msky130_fd_pr__pfet_01v8[gds]
-  let gds_b = @m.xota.xnib.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xota.xpib.msky130_fd_pr__pfet_01v8[gds] + @m.xota.xndb.msky130_fd_pr__nfet_01v8[gds] + @m.xota.xpdb.msky130_fd_pr__pfet_01v8[gds] + @m.xota.xnxb.msky130_fd_pr__nfet_01v8[gds] + @m.xota.xpxb.msky130_fd_pr__pfet_01v8[gds]
-  let gm2_a = @m.xota.xnda.msky130_fd_pr__nfet_01v8[gm] + @m.xota.xpda.msky130_fd_pr__pfet_01v8[gm]
-  let gm2_b = @m.xota.xndb.msky130_fd_pr__nfet_01v8[gm] + @m.xota.xpdb.msky130_fd_pr__pfet_01v8[gm]
-  let gm3_a = @m.xota.xnxa.msky130_fd_pr__nfet_01v8[gm] + @m.xota.xpxa.msky130_fd_pr__pfet_01v8[gm]
-  let gm3_b = @m.xota.xnxb.msky130_fd_pr__nfet_01v8[gm] + @m.xota.xpxb.msky130_fd_pr__pfet_01v8[gm]
-  let latch_ratio = sqrt((gm3_a * gm3_b) / ((gm2_a + gds_a) * (gm2_b + gds_b)))
-  write ota_{$point}_op.raw latch_ratio
-
-  * stack headroom, one line a point
-  let vds_n1 = v(xota.nbot)
-  let vds_p1 = v(vdd) - v(xota.ptop)
-  let vds_n2 = v(xota.n2)
-  let vds_p2 = v(vdd) - v(xota.p2)
-  let input_ua = 1e6 * @m.xota.xnia.msky130_fd_pr__nfet_01v8_lvt[id]
-  echo "point $point: tail V_DS stage 1 n $&vds_n1 p $&vds_p1, stage 2 n $&vds_n2 p $&vds_p2 V, input inverter $&input_ua uA"
+  let tail_n_vds  = v(xota.nbot)
+  let tail_p_vds  = v(vdd) - v(xota.ptop)
+  let servo_low   = v(xota.sg) - v(xota.nbot)
+  let servo_high  = v(xota.ptop) - v(xota.sg)
+  let common_mv   = 1e3 * ((v(xota.oa) + v(xota.ob)) / 2 - v(inp))
+  let diff_mv     = 1e3 * (v(xota.oa) - v(xota.ob))
+  echo "tail_n_vds_{$point} = $&tail_n_vds"
+  echo "tail_p_vds_{$point} = $&tail_p_vds"
+  echo "servo_low_{$point} = $&servo_low"
+  echo "servo_high_{$point} = $&servo_high"
+  echo "common_{$point}_mv = $&common_mv"
+  echo "diff_{$point}_mv = $&diff_mv"
 end
+
+* input capacitance at vpre, with the output held
+alter vshift dc = 0.25
+alter cout = 1
+alter vcin ac = 1
+ac lin 1 1meg 1meg
+let c_in = -imag(i(vcin)) / (2 * 3.141592653589793 * 1e6)
+let c_in_ff = 1e15 * c_in
+echo "c_in_ff = $&c_in_ff"
+alter vcin ac = 0
+alter cout = 1f
+
+* slow sweeps up and down over the output range, for the window and hysteresis
+dc vshift -0.35 0.85 0.005
+write ota_up.raw v(out) v(inn)
+dc vshift 0.85 -0.35 -0.005
+write ota_down.raw v(out) v(inn)
 .endc
 .end

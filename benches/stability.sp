@@ -8,11 +8,13 @@ raktia stability: loop gain of the reset and integration loops by double injecti
 * ------------------------------------------------------------------------------
 vdd     vdd  0     {vdd}
 ibias   vdd  ibias 1u
-vrefsrc vrs  0     0.65
+vrefsrc vrs  0     0.6
 rref    vrs  inp   10k
-vclsrc  vcs  0     {0.45*vdd}
+vpsrc   vps  0     0.85
+rpre    vps  vpre  10k
+vclsrc  vcs  0     {0.5*vdd}
 rclamp  vcs  vclamp 10k
-vsol    sol  0     0.65
+vsol    sol  0     0.6
 rsol    sol  el    100k
 cdl     el   x     0.5p
 vrst    rst    0   {vdd}
@@ -23,12 +25,14 @@ vsample sample 0   0
 * DUT
 * ------------------------------------------------------------------------------
 * The core is built from its two blocks here, so that the probe can sit between
-* the OTA gate and the rest of inn. 1 GOhm across C1 gives the integration state
-* a DC operating point and is invisible above 10 Hz.
-xbias ibias vbn vbp vdd 0 bias_tree
-xota  y inp v1 vbn vbp vdd 0 ota
-xint  x v1 rst vdd 0 integrator
-rdc   x v1 1g
+* the OTA gate and the rest of inn. 1 GOhm from inn to v1 gives the integration
+* state a DC operating point and is invisible above 10 Hz. vhold sets that
+* point to v1 = vpre, where the series TG is weakest.
+xbias ibias vdd vbn vdd 0 bias_tree
+xota  y inp v1 vbn vdd 0 ota
+xint  x v1 rst vpre vdd 0 integrator
+vhold v1 hold 0
+rdc   hold x 1g
 xcds  v1 v3 vclamp clamp sample vdd 0 cds_sampler
 xbuf  v3 out vbn vdd 0 buffer
 cadc  out 0 2p
@@ -60,6 +64,7 @@ write stability_reset_i.raw v(x) i(vtian)
 alter vrst dc = 0
 alter vclamp dc = 0
 alter vsample dc = $supply_level
+alter vhold dc = 0.25
 op
 alter vtian ac = 1
 alter itian ac = 0

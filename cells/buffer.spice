@@ -10,21 +10,24 @@
 * ------------------------------------------------------------------------------
 * The bodies sit on tail, in an isolated p-well once drawn. Their gate area is
 * then bootstrapped and the pair sees no body effect over the input range.
-xpair_in  mirror in     tail tail sky130_fd_pr__nfet_01v8_lvt w=40  l=4.2 ad=11.6 as=11.6 pd=80.58  ps=80.58   $ W*L = 168 um2 for 0.6 mV offset sigma, weak inversion lowers V_GS
-xpair_fb  out    out    tail tail sky130_fd_pr__nfet_01v8_lvt w=40  l=4.2 ad=11.6 as=11.6 pd=80.58  ps=80.58   $ matches xpair_in
+xpair_in  mirror in     tail tail sky130_fd_pr__nfet_01v8_lvt w=44   l=3.8 ad=12.76 as=12.76 pd=88.58   ps=88.58    $ W*L = 167 um2 for 0.6 mV offset sigma
+xpair_fb  out    out    tail tail sky130_fd_pr__nfet_01v8_lvt w=44   l=3.8 ad=12.76 as=12.76 pd=88.58   ps=88.58    $ matches xpair_in
 
 * ------------------------------------------------------------------------------
 * Mirror load
 * ------------------------------------------------------------------------------
-* Short and very wide to keep V_SG near 0.85 V at ss, 0 C, which sets the top
-* of the input range. L = 0.6 um still gives the loop gain for a 1% gain error.
-xload_in  mirror mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=300 l=0.6 ad=87   as=87   pd=600.58 ps=600.58  $ low density for low V_SG, area for mirror offset
-xload_out out    mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=300 l=0.6 ad=87   as=87   pd=600.58 ps=600.58  $ matches xload_in
+* Very wide to hold V_SG near 0.82 V at ss, 0 C, which sets the top of the input
+* range. A longer L raises V_SG and costs more range than it gains in offset.
+* The output device is 5.3% narrower than the diode. At tt its current then
+* balances the pair at 0.5 vdd, where the diode sits 0.18 V above out and the
+* output conductances would otherwise leave 1.8 mV of offset.
+xload_in  mirror mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=1000 l=0.6 ad=290   as=290   pd=2000.58 ps=2000.58
+xload_out out    mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=947  l=0.6 ad=274.63 as=274.63 pd=1894.58 ps=1894.58
 
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
-xtail     tail   vbn    vss  vss  sky130_fd_pr__nfet_01v8     w=8   l=2   ad=2.32 as=2.32 pd=16.58  ps=16.58   $ 2 uA at 4 um per uA
+xtail     tail   vbn    vss  vss  sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32  as=2.32  pd=16.58   ps=16.58    $ 2 uA at 4 um per uA
 
 * ------------------------------------------------------------------------------
 * Wire load estimates

@@ -4,13 +4,13 @@
 .include cells/core.spice
 .include build/logic/phase_sequencer.spice
 
-.subckt channel iin vref vclamp ibias clk rst_n out valid vdd vss
+.subckt channel iin vref vpre vclamp ibias clk rst_n out valid vdd vss
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xbias ibias vbn vbp vdd vss bias_tree
-xcore iin vref v1 rst vbn vbp vdd vss core
+xbias ibias rst_n vbn vdd vss bias_tree
+xcore iin vref v1 rst vpre vbn vdd vss core
 xcds  v1 v3 vclamp clamp sample vdd vss cds_sampler
 xbuf  v3 out vbn vdd vss buffer
 xseq  clk rst_n rst clamp sample valid vdd vss phase_sequencer
@@ -26,7 +26,7 @@ cwire_v1     v1     vss 10f
 cwire_v3     v3     vss 3f
 cwire_vclamp vclamp vss 5f
 cwire_vbn    vbn    vss 20f
-cwire_vbp    vbp    vss 20f
+cwire_vpre   vpre   vss 5f
 cwire_rst    rst    vss 5f
 cwire_clamp  clamp  vss 5f
 cwire_sample sample vss 5f

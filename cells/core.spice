@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * core.spice    OTA and integrator, the drawn core
 * ------------------------------------------------------------------------------
-.subckt core inn inp out rst vbn vbp vdd vss
-xota inn inp out vbn vbp vdd vss ota
-xint inn out rst vdd vss integrator
+.subckt core inn inp out rst vpre vbn vdd vss
+xota inn inp out vbn vdd vss ota
+xint inn out rst vpre vdd vss integrator
 .ends core

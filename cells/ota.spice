@@ -1,67 +1,90 @@
 * ------------------------------------------------------------------------------
-* ota.spice    two-stage inverter OTA with cross-coupled loads
+* ota.spice    two-stage unit-inverter OTA on floating rails
 * ------------------------------------------------------------------------------
-.subckt ota inn inp out vbn vbp vdd vss
+.subckt ota inn inp out vbn vdd vss
+
+* Every inverter is a copy of one unit, nfet_01v8_lvt 8/0.5 over pfet_01v8
+* 48/0.5, between the shared rails ptop and nbot. Junction areas follow
+* W * 0.29 um and perimeters 2 * (W + 0.29) um.
 
 * ------------------------------------------------------------------------------
-* Stage 1 tails
+* Tails and common-mode servo
 * ------------------------------------------------------------------------------
-* The NMOS tail sets the 4 uA. The PMOS tail asks for 1.3 times that from the
-* same mirror tree, so it always sits at the edge of triode (about 40 mV of V_SD)
-* instead of fighting the NMOS tail for saturation.
-xtn1  nbot vbn  vss  vss  sky130_fd_pr__nfet_01v8     w=16   l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 4 uA, 4 um/uA at the tree's L
-xtp1  ptop vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     w=104  l=1   ad=30.2  as=30.2  pd=208.6 ps=208.6  $ 5.2 uA asked, triode edge
+* The NMOS tail sets the current of every inverter. The sense inverter has its
+* gate on inp (vref) and drives the PMOS tail, so the rails settle where a unit
+* trips at vref and each inverter carries its share by width at every corner.
+xtn    nbot  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=40    l=2    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 10 uA, 4 um/uA at the tree's L
+xtp    ptop  sg    vdd   vdd  sky130_fd_pr__pfet_01v8      w=200   l=1    ad=58     as=58     pd=400.6  ps=400.6  $ wide, so sg sits well inside the rails
+xns    sg    inp   nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit, sense
+xps    sg    inp   ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit, sense
+xcsg   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                             $ about 0.2 pF, dominant pole of the servo
 
 * ------------------------------------------------------------------------------
-* Stage 1 input inverters
+* Stage 1 input inverters, three units a side
 * ------------------------------------------------------------------------------
-* The inputs sit at vref = 0.65 V, low in the supply, so the lvt NMOS carries
-* most of the current and the PMOS half is kept small. A strong PMOS half would
-* take more than its side's 2 uA at 1.98 V and collapse the loads.
-xnia  oa   inn  nbot vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=1   ad=5.8   as=5.8   pd=40.58 ps=40.58  $ weak inversion, most gm per uA
-xpia  oa   inn  ptop vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=3   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ about 0.1 uA at tt
-xnib  ob   inp  nbot vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=1   ad=5.8   as=5.8   pd=40.58 ps=40.58  $ matches xnia
-xpib  ob   inp  ptop vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=3   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ matches xpia
+* Three units keep the gate load on inn near 0.3 pF, so beta stays near 0.16
+* and the integration loop crosses near 0.45 MHz.
+xna1   oa    inn   nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xpa1   oa    inn   ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xna2   oa    inn   nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xpa2   oa    inn   ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xna3   oa    inn   nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xpa3   oa    inn   ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xnb1   ob    inp   nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xpb1   ob    inp   ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xnb2   ob    inp   nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xpb2   ob    inp   ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xnb3   ob    inp   nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xpb3   ob    inp   ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
 
 * ------------------------------------------------------------------------------
-* Stage 1 loads
+* Stage 1 loads, two units a side
 * ------------------------------------------------------------------------------
-* Diode-connected inverters set the common mode. Cross-coupled inverters at 90%
-* of them cancel most of gm2, so the gain is gm1/(gm2 - gm3 + gds). Every load
-* device is 7 um^2 or more, so a 3 sigma draw at 0 C does not latch.
-xnda  oa   oa   nbot vss  sky130_fd_pr__nfet_01v8     w=4    l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 8 um^2
-xpda  oa   oa   ptop vdd  sky130_fd_pr__pfet_01v8     w=8    l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 8 um^2, sets the level of oa
-xndb  ob   ob   nbot vss  sky130_fd_pr__nfet_01v8     w=4    l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ matches xnda
-xpdb  ob   ob   ptop vdd  sky130_fd_pr__pfet_01v8     w=8    l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ matches xpda
-xnxa  oa   ob   nbot vss  sky130_fd_pr__nfet_01v8     w=3.6  l=2   ad=1.04  as=1.04  pd=7.78  ps=7.78   $ 90% of diode, 7.2 um^2
-xpxa  oa   ob   ptop vdd  sky130_fd_pr__pfet_01v8     w=7.2  l=1   ad=2.09  as=2.09  pd=14.98 ps=14.98  $ 90% of diode, 7.2 um^2
-xnxb  ob   oa   nbot vss  sky130_fd_pr__nfet_01v8     w=3.6  l=2   ad=1.04  as=1.04  pd=7.78  ps=7.78   $ matches xnxa
-xpxb  ob   oa   ptop vdd  sky130_fd_pr__pfet_01v8     w=7.2  l=1   ad=2.09  as=2.09  pd=14.98 ps=14.98  $ matches xpxa
+* Diode loads set the common mode. Cross-coupled loads at 0.9 of them cancel
+* most of gm2, so the gain is gm1/(gm2 - gm3 + gds). Two units keep every load
+* device at 7 um^2 or more, so a 3 sigma draw at 0 C does not latch.
+xnda1  oa    oa    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xpda1  oa    oa    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xnda2  oa    oa    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xpda2  oa    oa    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xndb1  ob    ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xpdb1  ob    ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xndb2  ob    ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xpdb2  ob    ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xnxa1  oa    ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.2   l=0.5  ad=2.088  as=2.088  pd=14.98  ps=14.98  $ 0.9 unit
+xpxa1  oa    ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=43.2  l=0.5  ad=12.53  as=12.53  pd=86.98  ps=86.98  $ 0.9 unit
+xnxa2  oa    ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.2   l=0.5  ad=2.088  as=2.088  pd=14.98  ps=14.98  $ 0.9 unit
+xpxa2  oa    ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=43.2  l=0.5  ad=12.53  as=12.53  pd=86.98  ps=86.98  $ 0.9 unit
+xnxb1  ob    oa    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.2   l=0.5  ad=2.088  as=2.088  pd=14.98  ps=14.98  $ 0.9 unit
+xpxb1  ob    oa    ptop  vdd  sky130_fd_pr__pfet_01v8      w=43.2  l=0.5  ad=12.53  as=12.53  pd=86.98  ps=86.98  $ 0.9 unit
+xnxb2  ob    oa    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.2   l=0.5  ad=2.088  as=2.088  pd=14.98  ps=14.98  $ 0.9 unit
+xpxb2  ob    oa    ptop  vdd  sky130_fd_pr__pfet_01v8      w=43.2  l=0.5  ad=12.53  as=12.53  pd=86.98  ps=86.98  $ 0.9 unit
 
 * ------------------------------------------------------------------------------
-* Stage 2
+* Stage 2, five units on ob
 * ------------------------------------------------------------------------------
-* Current-starved inverter on ob, so inn is the inverting input. Its trip point
-* is set to ob's own level at balance (within 3 mV at tt), because any distance
-* between the two is forced onto stage 1 as a differential offset, and the
-* cross-coupled loads lose their gain a few tens of mV away from balance.
-xtn2  n2   vbn  vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=2   ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 3 uA
-xtp2  p2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     w=78   l=1   ad=22.6  as=22.6  pd=156.6 ps=156.6  $ 3.9 uA asked, triode edge
-xn2   out  ob   n2   vss  sky130_fd_pr__nfet_01v8     w=10   l=2   ad=2.9   as=2.9   pd=20.58 ps=20.58  $ trip point at ob's own level
-xp2   out  ob   p2   vdd  sky130_fd_pr__pfet_01v8     w=10   l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58  $ trip point at ob's own level
+* It shares stage 1's rails, so it trips at vref with the rest. Its signal
+* current moves the rails as common mode, which the diode loads reject well
+* above the servo's bandwidth. Five units put the output pole of the reset
+* loop, 2 pF of C2, near 8 MHz. More units add their gates to ob and drains to
+* out and cost margin instead.
+xn21   out   ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xp21   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xn22   out   ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xp22   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xn23   out   ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xp23   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xn24   out   ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xp24   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xn25   out   ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xp25   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
 
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-xcc   ob   mz   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                      $ about 1.9 pF, top plate on ob
-xrz   mz   vdd  out  vss  sky130_fd_pr__nfet_01v8     w=1    l=12  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ about 80 kOhm, zero into the LHP
-
-* ------------------------------------------------------------------------------
-* Wire load estimates
-* ------------------------------------------------------------------------------
-cwire_oa   oa   vss 3f
-cwire_ob   ob   vss 3f
-cwire_ptop ptop vss 4f
-cwire_nbot nbot vss 4f
-cwire_mz   mz   vss 2f
+* The nulling MOS sits on the ob side, where the DC level stays at vref, so
+* its resistance holds over the output range. On the out side it would open
+* near 1 V at ss, 0 C.
+xrz    ob    vdd   mz    vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ about 18 kOhm at tt, zero into the LHP
+xcc    mz    out   sky130_fd_pr__cap_mim_m3_1 w=37 l=37                                             $ about 2.4 pF, bottom plate on the driven out
 .ends ota

@@ -14,6 +14,9 @@ NOMINAL_MOHM  = 50.0
 FULL_SCALE_NA = 6.0
 SPAN_NA       = 12.0
 
+FIRST_SAMPLE_CYCLE = 7
+FIT_CYCLES         = (8, 14)
+
 
 def figures(currents_na, v_out, v_clamp):
     slope, intercept = np.polyfit(currents_na, v_out, 1)
@@ -41,6 +44,19 @@ def figures(currents_na, v_out, v_clamp):
     }
 
 
+def settle_mv(time, v1, frame):
+    # Distance of v1 at the first sample from the straight line through the
+    # settled part of the same ramp
+    first = TIMING.cycle_start(frame, FIRST_SAMPLE_CYCLE)
+    start = TIMING.cycle_start(frame, FIT_CYCLES[0])
+    stop = TIMING.cycle_start(frame, FIT_CYCLES[1])
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise raw.MeasureError(f"{FILE}: too few points on the ramp of frame {frame}")
+    slope, intercept = np.polyfit(time[inside], v1[inside], 1)
+    return (raw.sample(time, v1, first) - (slope * first + intercept)) * 1e3
+
+
 def measure(folder):
     record = raw.Record(folder / FILE)
     last = FRAMES[-1]
@@ -58,6 +74,13 @@ def measure(folder):
         print(f"frame {frame}: {current:+6.3f} nA  out {value:.5f} V  clamp {held:.5f} V")
 
     result = figures(CURRENTS_NA, out, clamp)
+
+    # Step to vpre left at the first sample
+    v1 = record.real("v(xdut.v1)")
+    settle = [settle_mv(time, v1, frame) for frame in FRAMES]
+    worst = int(np.argmax(np.abs(settle)))
+    print(f"v1 at the first sample, from its settled ramp: worst {settle[worst]:+.3f} mV in frame {FRAMES[worst]}")
+    result["v1_settle_mv"] = settle[worst]
 
     # Supply power over the measured frames
     start = TIMING.frame_start(FRAMES[0])

@@ -6,8 +6,8 @@ from raktia import frames, raw
 
 FILE       = "offset.raw"
 TIMING     = frames.OFFSET
-ZERO_FRAME = 1
-STEP_FRAME = 2
+ZERO_FRAME = 0
+STEP_FRAME = 1
 STEP_NA    = 6.0
 
 

@@ -42,6 +42,9 @@ class Record:
         if not names:
             raise MeasureError(f"{self.path}: holds no vectors")
 
+    def names(self):
+        return list(self._waves)
+
     def vector(self, *aliases):
         for alias in aliases:
             for key in (_key(alias), _node(alias)):

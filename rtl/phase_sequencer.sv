@@ -31,7 +31,7 @@ module phase_sequencer (
     end else begin
       count     <= count_next;
       converted <= converted || count_next == 4'd0;
-      rst    <= count_next <= 4'd5;
+      rst    <= count_next <= 4'd4;
       clamp  <= count_next <= 4'd6;
       sample <= count_next >= 4'd6 && count_next <= 4'd14;
       valid  <= (converted || count_next == 4'd0) && count_next <= 4'd4;

@@ -127,13 +127,34 @@ def supply_current(timing, end):
     return np.array(times), np.array(values)
 
 
+def integrator_ramp(timing, end, settle_mv):
+    """v1 of every frame: vref in reset, then a ramp from vpre at cycle 5 that
+    sits settle_mv off its line at cycle 7 and joins it at cycle 8."""
+    times = [0.0]
+    values = [0.6]
+    frame = 0
+    while timing.cycle_start(frame, 16) <= end:
+        start = timing.cycle_start(frame, 5)
+        first = timing.cycle_start(frame, 7)
+        joined = timing.cycle_start(frame, 8)
+        stop = timing.cycle_start(frame, 16)
+        slope = (-1) ** frame * 0.04e6
+        line = lambda t: 0.85 + slope * (t - start)
+        times += [start - EDGE, start, first, joined, stop - EDGE]
+        values += [0.6, line(start) + settle_mv * 1e-3, line(first) + settle_mv * 1e-3,
+                   line(joined), line(stop - EDGE)]
+        frame += 1
+    return np.array(times), np.array(values)
+
+
 def transient_record(path, timing, out_levels, clamp=MID, end=None, update_cycle=frames.HOLD_CYCLE,
-                     first=None, scale=1.0, drop=(), vdd=1.8, current_name="i(vdd)"):
+                     first=None, scale=1.0, drop=(), vdd=1.8, current_name="i(vdd)", settle_mv=0.5):
     if end is None:
         end = timing.read_time(len(out_levels) - 1) + 3e-6
     out = staircase(timing, out_levels, end, update_cycle, first)
     current = supply_current(timing, end)
-    grid = time_grid(end, out[0], current[0])
+    v1 = integrator_ramp(timing, end, settle_mv)
+    grid = time_grid(end, out[0], current[0], v1[0])
 
     vectors = {
         "time":      grid,
@@ -141,6 +162,7 @@ def transient_record(path, timing, out_levels, clamp=MID, end=None, update_cycle
         "v(vclamp)": np.full(grid.size, clamp),
         "v(vdd)":    np.full(grid.size, vdd),
         current_name: on_grid(grid, current),
+        "v(xdut.v1)": on_grid(grid, v1),
     }
     for name in drop:
         del vectors[name]
@@ -151,17 +173,29 @@ def transient_record(path, timing, out_levels, clamp=MID, end=None, update_cycle
 # OTA records
 # ------------------------------------------------------------------------------
 
-def ota_records(folder, gains, ratios, levels=(0.56, 0.9, 1.24)):
+def ota_records(folder, gains, hysteresis=0.0, window=(0.40, 1.30), levels=(0.42, 0.85, 1.28)):
+    """Point sweeps at three levels and slow sweeps up and down of the DC loop."""
     sweep = np.linspace(-0.5e-3, 0.5e-3, 11)
-    for point, gain, ratio, level in zip(("lo", "mid", "hi"), gains, ratios, levels):
-        v_inn = level + sweep / 2
-        v_inp = np.full(sweep.size, level) - sweep / 2
+    for point, gain, level in zip(("lo", "mid", "hi"), gains, levels):
+        v_inn = 0.6 + sweep / 2
+        v_inp = np.full(sweep.size, 0.6) - sweep / 2
         difference = v_inn - v_inp
         v_out = level - 0.5 * np.tanh(gain * difference / 0.5)
         write_raw(folder / f"ota_{point}.raw",
                   {"v(v-sweep)": sweep, "v(out)": v_out, "v(inn)": v_inn, "v(inp)": v_inp},
                   plot="DC transfer characteristic")
-        write_raw(folder / f"ota_{point}_op.raw", {"latch_ratio": [ratio]}, plot="Operating Point")
+
+    # 1000 inside the window and 100 outside it, inverting
+    shift = np.arange(-0.35, 0.85 + 1e-9, 0.005)
+    out = 0.6 + shift
+    gain = np.where((out >= window[0]) & (out <= window[1]), 1000.0, 100.0)
+    inn = 0.6 - np.concatenate(([0.0], np.cumsum(np.diff(out) / gain[1:])))
+    inn -= np.interp(0.85, out, inn) - 0.6
+    write_raw(folder / "ota_up.raw", {"v(v-sweep)": shift, "v(out)": out, "v(inn)": inn},
+              plot="DC transfer characteristic")
+    down = inn[::-1] + hysteresis * ((out[::-1] > 0.7) & (out[::-1] < 1.0))
+    write_raw(folder / "ota_down.raw", {"v(v-sweep)": shift[::-1], "v(out)": out[::-1], "v(inn)": down},
+              plot="DC transfer characteristic")
 
 
 def ota_expected_gain(gain):

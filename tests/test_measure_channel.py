@@ -28,6 +28,7 @@ def test_ngspice_staircase(records, tmp_path, capsys):
     assert result["read_error_pct"] == pytest.approx(READ_ERROR, abs=1e-3)
     assert result["offset_pa"] == pytest.approx(10, abs=0.01)
     assert result["power_uw"] == pytest.approx(27, abs=0.05)
+    assert result["v1_settle_mv"] == pytest.approx(0, abs=1e-3)
 
 
 def test_written_staircase(records, tmp_path, capsys):
@@ -103,14 +104,23 @@ def test_module_prints_figures_only(records, tmp_path):
     assert result.returncode == 0, result.stderr
     assert "=" not in result.stderr
     assert set(records.figures_of(result.stdout)) == {
-        "gain_mohm", "inl_pct", "read_error_pct", "offset_pa", "power_uw"}
+        "gain_mohm", "inl_pct", "read_error_pct", "offset_pa", "power_uw", "v1_settle_mv"}
 
 
 def test_offset_bench(records, tmp_path, capsys):
-    levels = records.channel_levels(47, [0, 0, 6])
+    levels = records.channel_levels(47, [0, 6])
     records.transient_record(tmp_path / "offset.raw", frames.OFFSET, levels,
                              clamp=records.MID + CLAMP_OFFSET)
     assert offset.main(["offset", str(tmp_path)]) == 0
     result = records.figures_of(capsys.readouterr().out)
     assert result["gain_mohm"] == pytest.approx(47, abs=0.01)
     assert result["offset_pa"] == pytest.approx(10, abs=0.01)
+
+
+@pytest.mark.parametrize("settle_mv", [0.8, -2.5])
+def test_settle_at_first_sample(records, tmp_path, capsys, settle_mv):
+    records.transient_record(tmp_path / "channel.raw", frames.CHANNEL, records.channel_levels(47),
+                             settle_mv=settle_mv)
+    assert channel.main(["channel", str(tmp_path)]) == 0
+    result = records.figures_of(capsys.readouterr().out)
+    assert result["v1_settle_mv"] == pytest.approx(settle_mv, abs=1e-6)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_measure_ota.py    OTA gain and latch rules
+# test_measure_ota.py    OTA gain, window and hysteresis rules
 # ------------------------------------------------------------------------------
 
 import numpy as np
@@ -8,43 +8,62 @@ import pytest
 from raktia import ota, raw
 
 
-def run(records, folder, capsys, gains, ratios):
-    records.ota_records(folder, gains, ratios)
+def run(records, folder, capsys, gains, **options):
+    records.ota_records(folder, gains, **options)
     status = ota.main(["ota", str(folder)])
     return status, records.figures_of(capsys.readouterr().out)
 
 
 def test_healthy(records, tmp_path, capsys):
-    status, result = run(records, tmp_path, capsys, (3000, 3000, 3000), (0.4, 0.5, 0.45))
+    status, result = run(records, tmp_path, capsys, (3000, 3000, 3000))
     assert status == 0
     expected = 20 * np.log10(records.ota_expected_gain(3000))
     assert result["dc_gain_db"] == pytest.approx(expected, abs=1e-3)
     assert result["dc_gain_db"] > 40
-    assert result["latch_ratio"] == pytest.approx(0.5)
+    assert result["parting_mv"] == pytest.approx(0, abs=1e-9)
 
 
 @pytest.mark.parametrize("gains", [(1000, 3000, 2000), (2000, 3000, 1000), (3000, 1000, 2000)])
 def test_smallest_gain_in_any_order(records, tmp_path, capsys, gains):
-    status, result = run(records, tmp_path, capsys, gains, (0.3, 0.6, 0.2))
+    status, result = run(records, tmp_path, capsys, gains)
     assert status == 0
     expected = 20 * np.log10(records.ota_expected_gain(1000))
     assert result["dc_gain_db"] == pytest.approx(expected, abs=1e-3)
-    assert result["latch_ratio"] == pytest.approx(0.6)
 
 
 @pytest.mark.parametrize("gains", [(-3000, 3000, 3000), (3000, 3000, -3000), (-3000, -3000, -3000)])
 def test_reversed_sign_reads_zero(records, tmp_path, capsys, gains):
-    status, result = run(records, tmp_path, capsys, gains, (0.4, 0.4, 0.4))
+    status, result = run(records, tmp_path, capsys, gains)
     assert status == 0
     assert result["dc_gain_db"] == 0
 
 
-@pytest.mark.parametrize("ratios", [(1.05, 0.4, 0.4), (0.4, 0.4, 1.05)])
-def test_latched_draw_reads_zero(records, tmp_path, capsys, ratios):
-    status, result = run(records, tmp_path, capsys, (3000, 3000, 3000), ratios)
+def test_parting_sweeps_read_zero(records, tmp_path, capsys):
+    status, result = run(records, tmp_path, capsys, (3000, 3000, 3000), hysteresis=2e-3)
     assert status == 0
     assert result["dc_gain_db"] == 0
-    assert result["latch_ratio"] == pytest.approx(1.05)
+    assert result["parting_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_parting_under_limit_keeps_gain(records, tmp_path, capsys):
+    status, result = run(records, tmp_path, capsys, (3000, 3000, 3000), hysteresis=10e-6)
+    assert status == 0
+    assert result["dc_gain_db"] > 40
+    assert result["parting_mv"] == pytest.approx(0.01, abs=1e-6)
+
+
+@pytest.mark.parametrize("window", [(0.40, 1.30), (0.55, 1.10)])
+def test_window_edges(records, tmp_path, capsys, window):
+    status, result = run(records, tmp_path, capsys, (3000, 3000, 3000), window=window)
+    assert status == 0
+    assert result["window_low_v"] == pytest.approx(window[0], abs=0.011)
+    assert result["window_high_v"] == pytest.approx(window[1], abs=0.011)
+
+
+def test_window_closed_at_vpre(records, tmp_path, capsys):
+    status, result = run(records, tmp_path, capsys, (3000, 3000, 3000), window=(0.95, 1.30))
+    assert status == 0
+    assert result["window_low_v"] == result["window_high_v"] == pytest.approx(ota.VPRE)
 
 
 def test_even_sweep_uses_middle_pair(records, tmp_path):
