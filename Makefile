@@ -4,22 +4,42 @@
 
 CORNER  ?= tt
 CONFIG  := signoff/raktia.toml
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+STAMP   := $(VENV)/installed
 RUNS    := build/signoff/raktia.sim
 LOGIC   := build/logic/phase_sequencer.spice
+LAYOUT  := build/layout/ota.gds
+DRAWN   := build/layout/ota.oriented.spice build/layout/integrator.oriented.spice
+PLOT_PY ?= $(PYTHON_EXE)
 
-.PHONY: all sim noise logic logic-check test signoff layout extract model datasheet clean
+# Benches run their measurement as python3 -m raktia.*, so the environment's
+# interpreter comes first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup sim noise logic logic-check test signoff layout extract model datasheet clean
 
 all: logic test
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup: $(STAMP) $(LOGIC) $(DRAWN)
+
+$(STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Channel runs
 # ------------------------------------------------------------------------------
 
-sim: $(LOGIC)
+sim: setup
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
-noise:
+noise: setup
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 	@cat $(RUNS).noise/spec/noise/$(CORNER)/post.log
 
@@ -32,33 +52,47 @@ logic: $(LOGIC)
 $(LOGIC): rtl/phase_sequencer.sv scripts/logic/synth.tcl scripts/logic/json_to_spice.py
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c scripts/logic/synth.tcl
-	$(PYTHON) scripts/logic/json_to_spice.py build/logic/phase_sequencer.json $@
+	python3 scripts/logic/json_to_spice.py build/logic/phase_sequencer.json $@
 
-logic-check: $(LOGIC)
+logic-check: $(STAMP) $(LOGIC)
 	$(PYTHON) tests/logic/check_spice.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(LOGIC)
+signoff: setup
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
+# The core is redrawn on every call, because a planted fault patches its
+# sources in a copy whose file times are not to be trusted.
+$(LAYOUT):
+	$(MAKE) layout
+
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	! grep -i '^error' build/layout/magic.log
-	$(PYTHON) scripts/plots/core_layout.py build/layout/core.gds doc/figures/core_layout.png
+	$(PLOT_PY) scripts/plots/core_layout.py build/layout/core.gds doc/figures/core_layout.png
+
+# The benches simulate Magic's extraction with each MOS's source on its rail
+# (scripts/layout/orient.py).
+$(DRAWN):
+	$(MAKE) extract
 
 extract: layout
-	signoff extract signoff/core.toml
+	signoff extract scripts/layout/extract.toml
+	for cell in ota integrator; do \
+	  python3 scripts/layout/orient.py build/extracted/$$cell.spice build/layout/$$cell.oriented.spice || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Not built yet

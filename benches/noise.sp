@@ -60,7 +60,8 @@ alter iprobe ac = 1
 ac lin 1 100k 100k
 write noise_clamp_c.raw v(v3)
 
-* hold: sample open, probe C_H + C_p and the buffer's own noise on 2 pF
+* hold: sample open, probe C_H + C_p; then the buffer's own error (out - v3)
+* on 2 pF, and the held node itself
 alter iprobe ac = 0
 alter vsample dc = 0
 op
@@ -68,8 +69,11 @@ alter iprobe ac = 1
 ac lin 1 100k 100k
 write noise_hold_c.raw v(v3) v(out)
 alter iprobe ac = 0
-noise v(out) ifar dec 40 1 1g 1
-setplot noise1
-write noise_hold.raw all
+noise v(out,v3) ifar dec 40 1 1g
+setplot previous
+write noise_buffer.raw onoise_spectrum
+noise v(v3) ifar dec 40 1 1g
+setplot previous
+write noise_held.raw onoise_spectrum
 .endc
 .end

@@ -7,23 +7,26 @@ raktia ota: DC gain, output window and bias points through a closed DC loop
 * Force
 * ------------------------------------------------------------------------------
 vdd     vdd   0     {vdd}
-ibias   vdd   ibias 1u
+ibias   vdd   vbn   1u
+
+* vbn comes from a diode like the bias tree's own, without its filter. The
+* filter's triode devices carry no current, and at zero V_DS ngspice needs gmin
+* stepping at every point of a DC sweep; in DC the filter passes the diode's
+* voltage unchanged.
+xdiode  vbn   vbn   0     0    sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vrefsrc vrs   0     0.6
 rref    vrs   inp   10k
-vpsrc   vps   0     0.85
-rpre    vps   vpre  10k
-vrst    rst   0     0
 
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-* The integrator in its integration state loads the output as in the channel.
-* vcin sits between the OTA's gate and the rest of inn, so its current is the
-* OTA's own input current.
-xbias ibias vdd vbn vdd 0 bias_tree
+* The load in the channel is capacitive, so none is hung on out for the DC
+* runs. The integrator stays out as well: its series TG carries no current in
+* DC, and at zero V_DS near threshold (ss, 0 C) ngspice needs gmin stepping at
+* every point. vcin sits between the OTA's gate and the rest of inn, so its
+* current is the OTA's own input current.
 xota  gate inp out vbn vdd 0 ota
 vcin  gate inn dc 0 ac 0
-xint  inn out rst vpre vdd 0 integrator
 cout  out 0 1f
 
 * DC loop. vshift sets the level that out settles to (vref + shift), and the
@@ -37,7 +40,7 @@ cloop   inn  0    1
 * ------------------------------------------------------------------------------
 * The gain is a difference of microvolts at inn, so the solver tolerances are
 * set far below it.
-.options reltol=1e-6 vntol=1e-10 abstol=1e-14 gmin=1e-15
+.options reltol=1e-6 vntol=1e-10 abstol=1e-14
 .control
 set num_threads=1
 set wr_singlescale
@@ -80,10 +83,11 @@ echo "c_in_ff = $&c_in_ff"
 alter vcin ac = 0
 alter cout = 1f
 
-* slow sweeps up and down over the output range, for the window and hysteresis
-dc vshift -0.35 0.85 0.005
+* slow sweeps up and down over v1's range, 0.35 to 1.35 V, for the window and
+* hysteresis
+dc vshift -0.25 0.75 0.02
 write ota_up.raw v(out) v(inn)
-dc vshift 0.85 -0.35 -0.005
+dc vshift 0.75 -0.25 -0.02
 write ota_down.raw v(out) v(inn)
 .endc
 .end

@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * The top plate (c0) is on in, away from the substrate, and the bottom plate on
 * the driven plate p.
-xc1   in   p    sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8                                                    $ 160 fF from out into in at tt, edge term and TG coupling included
+xc1   in   p    sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6                                                    $ 153 fF alone, 160 fF with the drawn coupling from in to p
 
 * ------------------------------------------------------------------------------
 * Reset switch

@@ -133,3 +133,115 @@ A second reading of the plan against the specification gave four more cases. Eac
      - The start-up run steps the input to -3 nA in frame 5 and back in frame 6. The step must show a gain of the right sign within 25 to 100 MOhm, or the run fails; ready_us then counts to the first frame within 1% of full scale of the settled value. Benches share no results, so the reference is taken in the same run.
      - tests/test_measure_startup.py: a stuck output and a reversed step both fail.
      - Fixed.
+
+3. Reviews of the first channel and of revisions 2 and 3
+========================================================
+
+The first transistor channel and two later revisions of the plan were read again, and each finding came with a failing case, most of them checked with DC sweeps or operating points of single devices and of the floating-rail OTA. The table gives the case, the fix taken into the design and the test or run that covers it. Status figures come from the sign-off run named in the README's results section (schematic blocks, drawn core extracted) unless a block run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 26 20 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R13
+     - The OTA's inverters sat at different DC levels, so stage 1 left balance at ss_0C and ff_70C and ota_gain read 0 to 21 dB at ff_70C.
+     - Serious
+     - Every inverter a copy of one unit (nfet_01v8_lvt 8/0.5 over pfet_01v8 48/0.5) on shared floating rails, one NMOS tail, a sense inverter on vref driving the PMOS tail.
+     - ota bench at every corner prints both tails' V_DS, the servo gate's room, the common level and oa - ob; ota_gain with 20 draws at four corners; fault ota_latch.
+     - @R13@
+   * - R14
+     - Slow transistors with the low MIM were no corner, though they give the widest swing at the least headroom.
+     - Serious
+     - Corner ss_0C_lowcap in the locked file.
+     - Every row at ss_0C_lowcap.
+     - @R14@
+   * - R15
+     - A second stage on the shared rails feeds back into stage 1's common mode.
+     - Serious
+     - The second stage shares the rails (five units), because its own tails would take transconductance from an inverter below its rails' corner. The diode loads reject the rail movement well above the servo's bandwidth.
+     - steps bench at every corner (full-scale steps in both loop states, a 20 mV step of vref for the servo; own rows reset_settle, reset_level, servo_settle); stability bench.
+     - @R15@
+   * - R16
+     - The bias lines dominated a noise estimate of 5.1 pA, and a plain RC on vbn slow enough to filter them would fail start-up.
+     - Serious
+     - vbn filtered by 16 triode devices into 3 pF (corner 3 to 10 kHz), bypassed while rst_n is low; one OTA tail.
+     - noise and startup at every corner; bias bench.
+     - @R16@
+   * - R17
+     - The buffer's fixed offset of 2.0 and 2.8 mV filled the offset row at 70 C.
+     - Serious
+     - Output mirror device 5.3% narrower than its diode, which cancels the current error at 0.5 vdd at tt (note "Offset: the buffer's fixed part"). Equal drain voltages cost the input range at ss, 0 C.
+     - offset at 27 and 70 C with 30 draws; buffer bench.
+     - @R17@
+   * - R18
+     - The sign-off run would outgrow a 2-core machine.
+     - Serious
+     - Offset deck cut to frames 0 and 1 (40 us) with KLU and the coarse step guide; .ci/run prints the CPU minutes of each bench and of each whole run.
+     - .ci/run output.
+     - @R18@
+   * - R19
+     - Device probes stop working once the OTA is drawn, so a latched draw could pass.
+     - Serious
+     - The ota bench reads only nets: the gain's sign and the parting of a slow up and down sweep of its DC loop (50 uV).
+     - ota_gain on the extracted core at every corner; tests/test_measure_ota.py; fault ota_latch.
+     - @R19@
+   * - R20
+     - The OTA's low output end binds at ss_0C_lowcap.
+     - Minor
+     - Superseded by R21: v1 now ramps around vpre.
+     - ota bench window at every corner.
+     - @R20@
+   * - R21
+     - The OTA cannot pull v1 to vref - 0.39 V at ff_70C.
+     - Serious
+     - v1 reset to vpre = 0.85 V through a pre TG and a series TG; rst falls at the start of cycle 5.
+     - ota bench at vpre and vpre +/- 0.43 V at four corners; inl at ff_70C and ss_0C_lowcap.
+     - @R21@
+   * - R22
+     - A narrow unit loses the servo at ss_0C.
+     - Serious
+     - The wide unit above; the PMOS tail 200/1.
+     - ota bench servo_low and servo_high at every corner and draw.
+     - @R22@
+   * - R23
+     - The CI budget priced an offset run at a third of its cost.
+     - Minor
+     - As R18.
+     - .ci/run output.
+     - @R23@
+   * - R24
+     - The step from vref to vpre was not settled at the first sample.
+     - Serious
+     - rst falls at the start of cycle 5 (rtl/phase_sequencer.sv, tests/logic/check_spice.py).
+     - channel bench prints v1_settle_mv; steps bench prints ramp_left_mv; offset at 27 and 70 C.
+     - @R24@
+   * - R25
+     - At L = 1 um the wide unit takes the reset loop's margin.
+     - Serious
+     - Unit at L = 0.5 um; rst TG 1.5/0.5 (5.8 kOhm at ss_0C); Miller capacitor 37 um square with the nulling MOS on the ob side (note "OTA: the nulling MOS opens near 1 V at ss, 0 C").
+     - pm_reset and pm_integrate at every corner, on the extracted core; the ota bench prints C_in.
+     - @R25@
+   * - R26
+     - The series TG's limit and the stability bench's integration state sat at vref.
+     - Minor
+     - Series TG 3/0.15, 98 kOhm at its peak (0.89 V) at ss_0C_lowcap (integrator bench); the stability bench holds v1 at vpre.
+     - pm_integrate at ss_0C_lowcap; integrator bench.
+     - @R26@
+   * - R27
+     - The offset runs were priced at 1 minute.
+     - Minor
+     - The offset deck's guide at 0.5 ns and 20 ns, kept because a fine run at tt gave -12.23 pA against -12.01 pA for the coarse one (no mismatch, same commit).
+     - .ci/run output.
+     - @R27@
+   * - R28
+     - The noise estimate scaled coloured spectra as if white.
+     - Serious
+     - Each spectrum folded at the frame rate. A .noise split by device in the hold state put the buffer output's 13.5 uV/rtHz at 10 Hz on the bias diode (10.9) and the buffer tail (7.7), which reach the held v3 through the bootstrapped pair's capacitance; the bench now counts the buffer's own error (out - v3) as folded and the held node only from its sample to the read (note "Noise: what a held sample sees").
+     - tests/test_measure_noise.py (a 1/f and white spectrum that white scaling gets wrong by more than 2); noise at every corner.
+     - @R28@

@@ -67,9 +67,12 @@ def measure(folder):
     i_dd = raw.supply_current(record)
 
     # Frame reads
+    # The clamp level is taken where v2 is released, because at the read in
+    # cycle 5 the step of v1 to vpre still drives current through the clamp
+    # into the 10 kOhm reference.
     reads = [TIMING.read_time(frame) for frame in FRAMES]
     out = raw.sample(time, v_out, reads)
-    clamp = raw.sample(time, v_clamp, reads)
+    clamp = raw.sample(time, v_clamp, [TIMING.clamp_time(frame) for frame in FRAMES])
     for frame, current, value, held in zip(FRAMES, CURRENTS_NA, out, clamp):
         print(f"frame {frame}: {current:+6.3f} nA  out {value:.5f} V  clamp {held:.5f} V")
 

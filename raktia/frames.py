@@ -5,6 +5,7 @@
 CYCLE         = 1e-6
 FRAME_CYCLES  = 16
 READ_CYCLE    = 5
+CLAMP_CYCLE   = 7
 HOLD_CYCLE    = 15
 RELEASE_DELAY = 0.5e-6
 
@@ -24,6 +25,10 @@ class Timing:
 
     def input_start(self, frame):
         return self.cycle_start(frame - 1, HOLD_CYCLE) + 0.5 * CYCLE
+
+    def clamp_time(self, frame):
+        # Just before clamp opens at the end of cycle 6, where v2 is released
+        return self.cycle_start(frame, CLAMP_CYCLE) - 0.05 * CYCLE
 
     def read_time(self, frame):
         return self.cycle_start(frame + 1, READ_CYCLE) + 0.5 * CYCLE

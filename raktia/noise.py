@@ -15,39 +15,15 @@ FRAME_RATE = 62.5e3
 BAND       = (1.0, 1e3)
 GAIN_FREQ  = 10e3
 PROBE_FREQ = 100e3
-SPOT_FREQ  = 10.0
-OWN_BLOCKS = ("xbuf.", "xbias.")
-TOTAL      = "onoise_spectrum"
 
 
-def spectrum(folder, name, vector=TOTAL):
+def spectrum(folder, name):
     record = raw.Record(folder / name)
     frequency = record.real("frequency")
-    density = record.real(vector)
+    density = record.real("onoise_spectrum")
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise raw.MeasureError(f"{record.path}: frequency vector is not increasing")
     return frequency, density
-
-
-def device_spectra(folder, name):
-    # Totals of each device, onoise.<device>, without their parts (.id, .1overf)
-    record = raw.Record(folder / name)
-    frequency = record.real("frequency")
-    devices = {}
-    for vector in record.names():
-        if not vector.startswith("onoise.m."):
-            continue
-        device = vector[len("onoise.m."):]
-        if any(device.endswith(part) for part in PARTS):
-            continue
-        devices[device] = record.real(vector)
-    if not devices:
-        raise raw.MeasureError(f"{record.path}: no device split (onoise.m.*) in the hold run")
-    return frequency, devices
-
-
-PARTS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps",
-         ".rbsb", ".rd", ".rg", ".rs")
 
 
 def integrate(frequency, power, low, high):
@@ -112,29 +88,18 @@ def measure(folder):
     print(f"C2 + C_H + C_p {clamp_c * 1e15:8.1f} fF, C_H + C_p {hold_c * 1e15:.1f} fF, "
           f"buffer gain {buffer_gain:.4f}")
 
-    # Hold state, split by device. The buffer and its bias act on the output
-    # all the time. Noise behind the open sample TG reaches out only through
-    # the held node, and a sample sees just what it gathers from its own
-    # sample edge to the read.
-    frequency, devices = device_spectra(folder, "noise_hold.raw")
-    own = sum(density**2 for name, density in devices.items() if name.startswith(OWN_BLOCKS))
-    behind = sum(density**2 for name, density in devices.items() if not name.startswith(OWN_BLOCKS))
-    if np.isscalar(own):
-        raise raw.MeasureError(f"{folder / 'noise_hold.raw'}: no buffer or bias device in the split")
-    buffer = folded(frequency, own)
-    drift = 0.0 if np.isscalar(behind) else sampled(
-        float(np.trapezoid(behind * 4 * np.sin(np.pi * frequency * HOLD_READ) ** 2, frequency)))
-
-    spot = int(np.argmin(np.abs(frequency - SPOT_FREQ)))
-    loudest = sorted(devices, key=lambda name: devices[name][spot], reverse=True)[:3]
-    print(f"hold state at {frequency[spot]:.3g} Hz: "
-          f"{np.sqrt(own[spot] + (0 if np.isscalar(behind) else behind[spot])) * 1e6:.2f} uV/rtHz in all, "
-          f"{np.sqrt(own[spot]) * 1e6:.2f} uV/rtHz from the buffer and bias")
-    for name in loudest:
-        print(f"  {devices[name][spot] * 1e6:8.3f} uV/rtHz  {name}")
+    # Hold state. The buffer's own error (out - v3) reaches every read as it
+    # is. The held node moves only through capacitance (the bootstrapped pair,
+    # the open TG), so a read differs from its sample by what v3 gathers from
+    # the sample edge to the read.
+    frequency, density = spectrum(folder, "noise_buffer.raw")
+    buffer = folded(frequency, density**2)
+    frequency, density = spectrum(folder, "noise_held.raw")
+    since_sample = 4 * np.sin(np.pi * frequency * HOLD_READ) ** 2
+    drift = sampled(float(np.trapezoid(buffer_gain**2 * density**2 * since_sample, frequency)))
 
     terms = {"OTA after CDS": ota, "kT/C clamp": clamp, "kT/C sample": sample,
-             "buffer and bias": buffer, "held node drift": drift}
+             "buffer": buffer, "held node drift": drift}
     for name, variance in terms.items():
         print(f"{name:16s} {np.sqrt(variance) * 1e6:8.2f} uV rms in band at out")
     total = np.sqrt(sum(terms.values()))

@@ -19,7 +19,7 @@ def measure(folder):
 
     reads = [TIMING.read_time(ZERO_FRAME), TIMING.read_time(STEP_FRAME)]
     zero_out, step_out = raw.sample(time, v_out, reads)
-    zero_clamp = raw.sample(time, v_clamp, reads[0])
+    zero_clamp = raw.sample(time, v_clamp, TIMING.clamp_time(ZERO_FRAME))
     print(f"frame {ZERO_FRAME}:  0.000 nA  out {zero_out:.5f} V  clamp {zero_clamp:.5f} V")
     print(f"frame {STEP_FRAME}: {STEP_NA:+.3f} nA  out {step_out:.5f} V")
 

@@ -148,18 +148,20 @@ def integrator_ramp(timing, end, settle_mv):
 
 
 def transient_record(path, timing, out_levels, clamp=MID, end=None, update_cycle=frames.HOLD_CYCLE,
-                     first=None, scale=1.0, drop=(), vdd=1.8, current_name="i(vdd)", settle_mv=0.5):
+                     first=None, scale=1.0, drop=(), vdd=1.8, current_name="i(vdd)", settle_mv=0.5,
+                     clamp_bump=0.0):
     if end is None:
         end = timing.read_time(len(out_levels) - 1) + 3e-6
     out = staircase(timing, out_levels, end, update_cycle, first)
     current = supply_current(timing, end)
     v1 = integrator_ramp(timing, end, settle_mv)
+    bump = supply_current(timing, end)
     grid = time_grid(end, out[0], current[0], v1[0])
 
     vectors = {
         "time":      grid,
         "v(out)":    on_grid(grid, out) * scale,
-        "v(vclamp)": np.full(grid.size, clamp),
+        "v(vclamp)": clamp + clamp_bump * (on_grid(grid, bump) + 10e-6) / -20e-6,
         "v(vdd)":    np.full(grid.size, vdd),
         current_name: on_grid(grid, current),
         "v(xdut.v1)": on_grid(grid, v1),
@@ -186,7 +188,7 @@ def ota_records(folder, gains, hysteresis=0.0, window=(0.40, 1.30), levels=(0.42
                   plot="DC transfer characteristic")
 
     # 1000 inside the window and 100 outside it, inverting
-    shift = np.arange(-0.35, 0.85 + 1e-9, 0.005)
+    shift = np.arange(-0.25, 0.75 + 1e-9, 0.02)
     out = 0.6 + shift
     gain = np.where((out >= window[0]) & (out <= window[1]), 1000.0, 100.0)
     inn = 0.6 - np.concatenate(([0.0], np.cumsum(np.diff(out) / gain[1:])))

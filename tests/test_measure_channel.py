@@ -124,3 +124,12 @@ def test_settle_at_first_sample(records, tmp_path, capsys, settle_mv):
     assert channel.main(["channel", str(tmp_path)]) == 0
     result = records.figures_of(capsys.readouterr().out)
     assert result["v1_settle_mv"] == pytest.approx(settle_mv, abs=1e-6)
+
+
+def test_clamp_taken_where_v2_is_released(records, tmp_path, capsys):
+    # The reference node moves by 3 mV in cycles 2 to 5, while v1 steps, and is
+    # back at its level when clamp opens
+    records.transient_record(tmp_path / "channel.raw", frames.CHANNEL, records.channel_levels(47),
+                             clamp=records.MID + CLAMP_OFFSET, clamp_bump=3e-3)
+    result = channel_figures(records, tmp_path, capsys)
+    assert result["offset_pa"] == pytest.approx(10, abs=0.01)

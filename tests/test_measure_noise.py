@@ -11,8 +11,6 @@ from raktia import noise
 KT        = noise.BOLTZMANN * 300.15
 FOLD      = 2 * noise.BAND[1] / noise.FRAME_RATE
 FREQUENCY = np.logspace(0, 9, 7201)
-OWN       = "onoise.m.xbuf.xpair_in.msky130_fd_pr__nfet_01v8_lvt"
-BEHIND    = "onoise.m.xcds.xsn.msky130_fd_pr__nfet_01v8"
 
 
 def ac_point(path, frequency, **vectors):
@@ -38,10 +36,10 @@ def bench(folder, c1=160e-15, transfer=0.95, ota=100e-9, ota_corner=1e6, buffer=
     ac_point(folder / "noise_hold_c.raw", noise.PROBE_FREQ, **{"v(v3)": held, "v(out)": held * buffer_gain})
     write_raw(folder / "noise_integrate.raw", {"frequency": FREQUENCY, "onoise_spectrum": flat(ota, ota_corner)},
               plot="Noise Spectral Density Curves")
-    write_raw(folder / "noise_hold.raw", {
-        "frequency": FREQUENCY, "onoise_spectrum": np.sqrt(buffer**2 + behind**2),
-        OWN: buffer, OWN + ".1overf": buffer, BEHIND: behind, BEHIND + ".id": behind},
-        plot="Noise Spectral Density Curves")
+    write_raw(folder / "noise_buffer.raw", {"frequency": FREQUENCY, "onoise_spectrum": buffer},
+              plot="Noise Spectral Density Curves")
+    write_raw(folder / "noise_held.raw", {"frequency": FREQUENCY, "onoise_spectrum": behind},
+              plot="Noise Spectral Density Curves")
 
 
 def sine_integral(low, high, delay):
@@ -58,7 +56,7 @@ def expected(c1=160e-15, transfer=0.95, ota=100e-9, ota_corner=1e6, buffer=20e-9
                                        + FOLD * sine_integral(noise.FRAME_RATE / 2, ota_corner, window))
     sampled = (KT / clamp_c + KT / hold_c) * buffer_gain**2 * FOLD
     buffer_term = buffer**2 * ((high - low) + FOLD * (buffer_corner - noise.FRAME_RATE / 2))
-    drift = behind**2 * sine_integral(1.0, behind_corner, noise.HOLD_READ) * FOLD
+    drift = buffer_gain**2 * behind**2 * sine_integral(1.0, behind_corner, noise.HOLD_READ) * FOLD
     gain = window * transfer / c1
     return np.sqrt(ota_term + sampled + buffer_term + drift) / gain * 1e12
 
@@ -97,7 +95,7 @@ def test_folding_of_flicker_and_white(tmp_path):
     assert noise.folded(FREQUENCY, density**2) > 2 * as_white
 
 
-def test_held_node_drift_counts_only_from_sample_to_read(tmp_path):
+def test_held_node_counts_only_from_sample_to_read(tmp_path):
     behind = flat(10e-6, 1e6)
     bench(tmp_path, ota=0.0, buffer=flat(0.0, 1e6), behind=behind)
     figure = noise.measure(tmp_path)["inoise_pa"]
@@ -120,14 +118,6 @@ def test_missing_record_fails(tmp_path, capsys):
     (tmp_path / "noise_hold_c.raw").unlink()
     assert noise.main(["noise", str(tmp_path)]) == 1
     assert "noise_hold_c.raw" in capsys.readouterr().err
-
-
-def test_missing_split_fails(tmp_path, capsys):
-    bench(tmp_path)
-    write_raw(tmp_path / "noise_hold.raw", {"frequency": FREQUENCY, "onoise_spectrum": flat(1e-8, 1e6)},
-              plot="Noise Spectral Density Curves")
-    assert noise.main(["noise", str(tmp_path)]) == 1
-    assert "no device split" in capsys.readouterr().err
 
 
 def test_garbled_record_fails(tmp_path):

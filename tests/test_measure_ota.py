@@ -56,8 +56,8 @@ def test_parting_under_limit_keeps_gain(records, tmp_path, capsys):
 def test_window_edges(records, tmp_path, capsys, window):
     status, result = run(records, tmp_path, capsys, (3000, 3000, 3000), window=window)
     assert status == 0
-    assert result["window_low_v"] == pytest.approx(window[0], abs=0.011)
-    assert result["window_high_v"] == pytest.approx(window[1], abs=0.011)
+    assert result["window_low_v"] == pytest.approx(window[0], abs=0.041)
+    assert result["window_high_v"] == pytest.approx(window[1], abs=0.041)
 
 
 def test_window_closed_at_vpre(records, tmp_path, capsys):

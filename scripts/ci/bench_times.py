@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# bench_times.py    wall time of each bench of a sign-off run
+# bench_times.py    wall and CPU time of each bench of a sign-off run
 # ------------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
 
 # Times are read from the run folders: a run starts when its deck is written and
-# ends with the last file it leaves. The sign-off report gives only the time of
-# the whole spec check.
+# ends with the last file it leaves. Every run is one ngspice thread, so its span
+# is its CPU time as long as the runs do not outnumber the cores. The sign-off
+# report gives only the time of the whole spec check.
 
 
 def run_span(folder):
@@ -25,7 +26,8 @@ def main(spec_folder):
         print(f"bench_times: {spec_folder} is not a folder", file=sys.stderr)
         return 1
 
-    print(f"{'bench':12s} {'runs':>5s} {'wall s':>8s} {'run s':>8s}")
+    print(f"{'bench':12s} {'runs':>5s} {'wall s':>8s} {'CPU min':>8s}")
+    minutes = 0.0
     for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
         spans = [span for span in map(run_span, sorted(bench.iterdir())) if span]
         if not spans:
@@ -33,7 +35,9 @@ def main(spec_folder):
             return 1
         wall = max(end for _, end in spans) - min(start for start, _ in spans)
         total = sum(end - start for start, end in spans)
-        print(f"{bench.name:12s} {len(spans):5d} {wall:8.0f} {total:8.0f}")
+        minutes += total / 60
+        print(f"{bench.name:12s} {len(spans):5d} {wall:8.0f} {total / 60:8.1f}")
+    print(f"{'all benches':12s} {'':5s} {'':8s} {minutes:8.1f}")
     return 0
 
 

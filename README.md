@@ -5,50 +5,34 @@ raktia is a 50 MOhm switched-capacitor integrating transimpedance front end for 
 ## 1. Block diagram
 
 ```
-                         +------ C1 160 fF -------+
-                         +-- reset TG + dummies --+
- electrode               |                        |
- vsol--Rs--+--Cdl--+-----+-iin |\                 |                    clamp TG
-           |       |           | >--- OTA --------+-- v1 --||C2 2 pF-- v2 --o/o-- vclamp
-           +--(I)--+     vref -|/                                |
-                                                             sample TG
- ibias --> bias_tree --> vbn, vbp                                 |
-                                                          v3 --C_H 50 fF-- vss
- clk, rst_n --> phase_sequencer --> rst, clamp,                   |
-                                    sample, valid      buffer (5T, lvt pair) --> out --> 2 pF
+                        +---- C1 160 fF ---- p --o/o-- vpre 0.85 V  (pre TG, in reset)
+                        |                    |
+                        |                 series TG (closed in integration)
+                        +--- rst TG + dummies ---+
+ electrode              |                        |
+ vsol--Rs--+--Cdl--+----+-inn |\                 |                    clamp TG
+           |       |          | >--- OTA --------+-- v1 --||C2 2 pF-- v2 --o/o-- vclamp (0.5 vdd)
+           +--(I)--+  vref ---|/                                |
+                                                            sample TG
+ ibias --> bias_tree --> vbn (filtered)                         |
+                                                         v3 --C_H 50 fF-- vss
+ clk, rst_n --> phase_sequencer --> rst, clamp,                 |
+                                    sample, valid     buffer (5T, lvt pair) --> out --> 2 pF
 ```
 
-The blocks are hand-written SPICE subcircuits in cells/ (ota, integrator, core, cds_sampler, buffer, bias_tree, and the top, channel). The phase sequencer is SystemVerilog in rtl/, synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists of its cells.
+The OTA is built from one unit inverter (nfet_01v8_lvt 8/0.5 over pfet_01v8 48/0.5) repeated between two floating rails, ptop and nbot. One NMOS tail from vbn sets the current of every inverter, and a sense inverter with its gate on vref drives the PMOS tail, so the rails settle where a unit trips at vref at every corner. Stage 1 is the pseudo-differential input pair (three units a side) with diode loads and cross-coupled loads at 0.9 of them (two units each), stage 2 is five units on the same rails with a Miller capacitor and a triode nulling device. In reset the OTA follows vref through the rst TG while C1 is charged to vpre - vref; when rst falls at the start of cycle 5 the series TG joins C1's plate to the output, which steps to vpre and ramps from there.
+
+The blocks are hand-written SPICE subcircuits in cells/ (ota, integrator, core, cds_sampler, buffer, bias_tree, and the top, channel). The phase sequencer is SystemVerilog in rtl/, synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists of its cells. The OTA and the integrator are drawn by layout/core.tcl from the kit's device generators, and every bench simulates their extraction.
+
+![Drawn core](doc/figures/core_layout.png)
 
 ## 2. Results
 
-The figures below are from the schematic (no layout is drawn yet), in the run `signoff run signoff/raktia.toml` made by .ci/run on a clean clone of commit 81b824b (2026-12-22). The limits are the specification's. At the extreme corners the OTA's first stage leaves its balance point and the channel does not convert, so most rows are met at tt only; every row not met stands in signoff/pending with its figure.
-
-| Figure | Limit | tt | ss_0C | ff_70C |
-|---|---|---|---|---|
-| Read error of the worst frame, % of 6 nA (channel) | at most 23 | 3.38 | 100.1 | 102.4 |
-| Conversion gain, MOhm (channel) | 40 to 60 | 49.39 | 0.00 | -0.63 |
-| INL over -6 to +6 nA, % (channel) | at most 1 | 0.52 | 69.6 | 14.6 |
-| Offset, no mismatch, pA (channel) | | -34.3 | | |
-| Offset, mean and 3 sigma of 30 draws, pA (offset, 27 and 70 C) | -100 to 100 | out of range: 10 and 11 draws convert outside 40 to 60 MOhm, and the other draws give 102 and 135 for mean and 3 sigma | | |
-| Power, uW (channel) | at most 27 | 19.62 | | |
-| Input noise 1 Hz to 1 kHz, pA rms, estimate from .noise and sampled kT/C (noise) | at most 3 | 5.14 | no usable figure | no usable figure |
-| OTA DC gain under mismatch, 20 draws (ota) | at least 40 dB | 3 draws under 40 dB | 15 under | 20 under |
-| Phase margin, reset loop, deg (stability) | at least 55 | 95.8 | loop gain under 1 | loop gain under 1 |
-| Phase margin, integration loop, deg (stability) | at least 55 | 116.4 | loop gain under 1 | loop gain under 1 |
-| Ready time after a supply ramp, us (startup) | at most 40 | 37 | no response | no response |
-| Buffer input window, V (buffer) | 0.40 to 1.06 at ss_0C | | 0.514 to 1.104 | |
-
-The channel bench's held output at tt is plotted in doc/figures/channel_tt.png (generated by scripts/plots/channel_transient.py from that run's channel.raw).
+@RESULTS@
 
 ## 3. Set-up
 
-The project needs ngspice, Yosys and the SKY130 PDK under $PDK_ROOT, Python 3 with the packages of requirements.txt, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Raw files are read with spicelib.
-
-```
-python3 -m pip install -r requirements.txt
-make logic
-```
+The project needs ngspice, Yosys, Magic and the SKY130 PDK under $PDK_ROOT, a Python with the klayout module in $PYTHON_EXE (for the layout picture), Python 3 for the packages of requirements.txt, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Raw files are read with spicelib. Both commands below set up what they need on a fresh clone: the Python environment under build/venv, the synthesised sequencer, the drawn core and its extraction.
 
 ## 4. Use
 
@@ -58,11 +42,10 @@ The main job runs the whole channel at transistor level at one corner and prints
 make sim CORNER=tt
 ```
 
-The tests of the measurement code and the sign-off run:
+The tests of the measurement code:
 
 ```
 make test
-signoff run signoff/raktia.toml
 ```
 
-Other targets are `make noise CORNER=ss_0C` (the .noise estimate with the sampled kT/C terms) and `make logic-check` (the sequencer's phase edges at transistor level). `make layout`, `make extract`, `make model` and `make datasheet` are not built yet and stop with a message. CI runs .ci/run.
+The sign-off runs are `signoff run signoff/raktia.toml` (every bench and row, the drawn core extracted) and `signoff run signoff/core.toml` (DRC, LVS and extraction of the drawn cells, and the reset loop's margin on them); `make signoff` runs both. Other targets are `make noise CORNER=ss_0C` (the .noise estimate with the sampled kT/C terms), `make layout` and `make extract` (the drawn core and its extraction under build/layout), and `make logic-check` (the sequencer's phase edges at transistor level). `make model` and `make datasheet` are not built yet and stop with a message. CI runs .ci/run.

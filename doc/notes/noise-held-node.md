@@ -1,0 +1,7 @@
+# Noise: what a held sample sees
+
+**Seen.** With the folded estimate, the noise bench (tt, extracted core, commit adda21f and the changes after it) gave 4.63 pA, led by 191 uV rms in band from the hold-state spectrum at out. That spectrum read 13.5 uV/rtHz at 10 Hz. A .noise run of the hold state split by device put 10.9 uV/rtHz of it on the bias tree's reference diode, 7.7 uV/rtHz on the buffer's tail and 1.7 uV/rtHz on the buffer's input device. The same buffer with its input driven by a source gave 0.42 uV/rtHz at 10 Hz (block run of the buffer and bias tree schematics).
+
+**Cause.** In the hold state v3 floats on C_H. The flicker noise of the tail current moves the pair's common source, and the bootstrapped gate capacitance of the input device carries that onto v3, which the output follows. A held sample, though, stores its charge at the sample edge, so a read differs from its sample only by what v3 moves between the two, 6.5 us later.
+
+**Fix.** The bench runs two .noise analyses in the hold state: the buffer's own error v(out, v3), which every read carries and which is folded at the frame rate, and v(v3), which is weighted by 4 sin^2(pi f 6.5 us) for the change from sample to read and counted as a fresh variance every frame. The estimate at tt fell to 2.95 pA. The device split writes thousands of vectors, which spicelib cannot read in the post step, so it was a one-off run and is not in the bench.
