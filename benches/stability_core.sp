@@ -1,0 +1,76 @@
+raktia stability_core: loop gains of the drawn core with its next stage as bench loads
+* ------------------------------------------------------------------------------
+* stability_core.sp    drawn core loop margins, bench loads
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Force
+* ------------------------------------------------------------------------------
+vdd     vdd  0     {vdd}
+ibias   vdd  vbn   1u
+xdiode  vbn  vbn   0    0    sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vrefsrc vrs  0     0.6
+rref    vrs  inp   10k
+vpsrc   vps  0     0.85
+rpre    vps  vpre  10k
+vclsrc  vcs  0     {0.5*vdd}
+rclamp  vcs  vclamp 10k
+vsol    sol  0     0.6
+rsol    sol  el    100k
+cdl     el   x     0.5p
+vrst    rst    0   {vdd}
+
+* ------------------------------------------------------------------------------
+* DUT
+* ------------------------------------------------------------------------------
+* The core is built from its two blocks here, so that the probe can sit between
+* the OTA gate and the rest of inn. 1 GOhm from inn to v1 gives the integration
+* state a DC operating point and is invisible above 10 Hz. vhold sets that
+* point to v1 = vpre, where the series TG is weakest.
+xota  y inp v1 vbn vdd 0 ota
+xint  x v1 rst vpre vdd 0 integrator
+vhold v1 hold 0
+rdc   hold x 1g
+
+* The sampler as bench parts: C2 from v1 to v2, the clamp TG as 9 kOhm to the
+* reference in reset, and C_H with the buffer's input on v2 once clamp opens.
+cc2     v1   v2    2p
+rclampsw v2  vclamp 9k
+cch     v2   0     81f
+
+* Tian probe: vtian carries the voltage injection, itian the current injection
+vtian x y dc 0 ac 0
+itian 0 x dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+
+* reset state, rst and clamp closed
+op
+alter vtian ac = 1
+alter itian ac = 0
+ac dec 20 10 1g
+write stability_reset_v.raw v(x) i(vtian)
+alter vtian ac = 0
+alter itian ac = 1
+ac dec 20 10 1g
+write stability_reset_i.raw v(x) i(vtian)
+
+* integration state, rst and clamp open, sample closed
+alter vrst dc = 0
+alter rclampsw = 1e12
+alter vhold dc = 0.25
+op
+alter vtian ac = 1
+alter itian ac = 0
+ac dec 20 10 1g
+write stability_integrate_v.raw v(x) i(vtian)
+alter vtian ac = 0
+alter itian ac = 1
+ac dec 20 10 1g
+write stability_integrate_i.raw v(x) i(vtian)
+.endc
+.end
