@@ -11,7 +11,7 @@
 * The bottom plate (c1, met3) of C2 is on in, where the OTA output absorbs its
 * substrate capacitance. C_H has its bottom plate on vss.
 xc2 v2  in  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47  $ 2.00 pF at nominal MIM density
-xch out vss sky130_fd_pr__cap_mim_m3_1 w=4.85  l=4.85   $ 50 fF at nominal MIM density
+xch out vss sky130_fd_pr__cap_mim_m3_1 w=5.35  l=5.35   $ 60 fF at nominal MIM density, for the held node noise
 
 * ------------------------------------------------------------------------------
 * Clamp switch

@@ -15,7 +15,7 @@ raktia is a 50 MOhm switched-capacitor integrating transimpedance front end for 
            +--(I)--+  vref ---|/                                |
                                                             sample TG
  ibias --> bias_tree --> vbn (filtered)                         |
-                                                         v3 --C_H 50 fF-- vss
+                                                         v3 --C_H 60 fF-- vss
  clk, rst_n --> phase_sequencer --> rst, clamp,                 |
                                     sample, valid     buffer (5T, lvt pair) --> out --> 2 pF
 ```
