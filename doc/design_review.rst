@@ -182,7 +182,7 @@ The first transistor channel and two later revisions of the plan were read again
    * - R18
      - The sign-off run would outgrow a 2-core machine.
      - Serious
-     - Offset deck cut to frames 0 and 1 (40 us) with KLU and the coarse step guide; .ci/run prints the CPU minutes of each bench and of each whole run.
+     - Offset deck cut to frames 0 and 1 (40 us) with KLU; .ci/run prints the CPU minutes of each bench and of each whole run.
      - .ci/run output.
      - @R18@
    * - R19
@@ -236,7 +236,7 @@ The first transistor channel and two later revisions of the plan were read again
    * - R27
      - The offset runs were priced at 1 minute.
      - Minor
-     - The offset deck's guide at 0.5 ns and 20 ns, kept because a fine run at tt gave -12.23 pA against -12.01 pA for the coarse one (no mismatch, same commit).
+     - The offset deck keeps the guide at 0.25 ns and 10 ns. A guide at 0.5 ns and 20 ns gave -12.01 pA against -12.23 pA without mismatch, but in the sign-off run of commit 25861e5 it lost a counter bit of the sequencer in 21 of 60 mismatch draws (the draws then convert at 5 to 80 MOhm), and a fine rerun of one such draw counted correctly.
      - .ci/run output.
      - @R27@
    * - R28
