@@ -86,5 +86,5 @@ xp25   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.
 * its resistance holds over the output range. On the out side it would open
 * near 1 V at ss, 0 C.
 xrz    ob    vdd   mz    vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ about 18 kOhm at tt, zero into the LHP
-xcc    mz    out   sky130_fd_pr__cap_mim_m3_1 w=37 l=37                                             $ about 2.4 pF, bottom plate on the driven out
+xcc    mz    out   sky130_fd_pr__cap_mim_m3_1 w=37 l=37                                             $ about 2.8 pF, bottom plate on the driven out
 .ends ota

@@ -137,3 +137,7 @@ The following figures miss a row or leave the range that the design expects.
 The OTA therefore stops meeting ota_gain at C1, the fast transistors at 70 C with the lowest supply. Its output window with gain closes from the top at low supply, so the bench's high point at vpre + 0.43 V loses about 12 dB against the middle point. Before the corners count as closed, the OTA must be mended and this case kept as a row, or the case listed.
 
 Draws 9 to 20 at C1 were stopped before they finished. The ota bench was not run at C2, C3, P2 and P3, and the channel bench only at C1. A run at C2 (`--corner ss_0C --at vdd=1.98 --samples 0`) ended after 472 s in its down sweep with "ngspice: exit code -15" (SIGTERM) and was not repeated. P2 and P3 share the ff_70C transistors at 1.98 V, and the OTA's DC gain does not depend on the MIM, so the ff_70C corner's own ota run stands for both.
+
+## 5. After the extraction and bench changes
+
+The sign-off run of commit 25861e5 holds the fast, hot, low-supply crossing as the project's row ota_gain_ff_lowvdd (20 draws at ff, 1.62 V, 70 C, drawn core extracted with each source on its rail). It gave 37.78 to 44.32 dB, with 9 of the 20 draws under 40 dB, so the row stands in signoff/pending. The lowest gain is at the high test point (vpre + 0.43 V) in every draw, where the OTA's window ends at 1.62 V.

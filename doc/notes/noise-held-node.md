@@ -5,3 +5,5 @@
 **Cause.** In the hold state v3 floats on C_H. The flicker noise of the tail current moves the pair's common source, and the bootstrapped gate capacitance of the input device carries that onto v3, which the output follows. A held sample, though, stores its charge at the sample edge, so a read differs from its sample only by what v3 moves between the two, 6.5 us later.
 
 **Fix.** The bench runs two .noise analyses in the hold state: the buffer's own error v(out, v3), which every read carries and which is folded at the frame rate, and v(v3), which is weighted by 4 sin^2(pi f 6.5 us) for the change from sample to read and counted as a fresh variance every frame. The estimate at tt fell to 2.95 pA. The device split writes thousands of vectors, which spicelib cannot read in the post step, so it was a one-off run and is not in the bench.
+
+**Then.** The sign-off run of commit 25861e5 gave 2.53 to 3.01 pA over the four corners, with ff_70C 0.3% over the row. The held node's term and the sampled kT/C of C_H lead there, so C_H went from 50 to 60 fF, which costs about 0.5% of gain. The noise bench then gave 2.84 pA at tt, 2.84 pA at ss_0C and 2.90 pA at ff_70C (signoff sim, extracted core, estimates).
