@@ -85,7 +85,7 @@ layout:
 
 # The benches simulate Magic's extraction with each MOS's source on its rail
 # (scripts/layout/orient.py).
-$(DRAWN):
+$(DRAWN) &:
 	$(MAKE) extract
 
 extract: layout
