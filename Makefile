@@ -9,6 +9,7 @@ PYTHON  := $(VENV)/bin/python
 STAMP   := $(VENV)/installed
 RUNS    := build/signoff/raktia.sim
 LOGIC   := build/logic/phase_sequencer.spice
+VVP     := build/logic/offset_sequencer.vvp
 LAYOUT  := build/layout/ota.gds
 DRAWN   := build/layout/ota.oriented.spice build/layout/integrator.oriented.spice
 PLOT_PY ?= $(PYTHON_EXE)
@@ -25,7 +26,7 @@ all: logic test
 # Set-up
 # ------------------------------------------------------------------------------
 
-setup: $(STAMP) $(LOGIC) $(DRAWN)
+setup: $(STAMP) $(LOGIC) $(VVP) $(DRAWN)
 
 $(STAMP): requirements.txt
 	python3 -m venv $(VENV)
@@ -54,8 +55,15 @@ $(LOGIC): rtl/phase_sequencer.sv scripts/logic/synth.tcl scripts/logic/json_to_s
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c scripts/logic/synth.tcl
 	python3 scripts/logic/json_to_spice.py build/logic/phase_sequencer.json $@
 
-logic-check: $(STAMP) $(LOGIC)
+# The sequencer's RTL compiled for Icarus, which the offset bench runs inside
+# ngspice (d_cosim)
+$(VVP): rtl/phase_sequencer.sv benches/offset_sequencer.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s offset_sequencer -o $@ benches/offset_sequencer.sv rtl/phase_sequencer.sv
+
+logic-check: $(STAMP) $(LOGIC) $(VVP)
 	$(PYTHON) tests/logic/check_spice.py
+	$(PYTHON) tests/logic/check_spice.py --cosim
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

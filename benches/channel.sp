@@ -9,7 +9,7 @@ raktia channel: seven frames from -6 to +6 nA on the transistor channel
 * ------------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
 ibias   vdd    ibias  1u
-vrefsrc vrs    0      0.6
+vrefsrc vrs    0      0.64
 rref    vrs    vref   10k
 vpsrc   vps    0      0.85
 rpre    vps    vpre   10k
@@ -29,7 +29,7 @@ vguide  guide  0      pwl(0 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 1
 +                         4n 0 4.25n 1 4.5n 0 4.75n 1 5n 0 500n 0) r=0 td=0.5u
 
 * Bench electrode. Frame f's current starts in cycle 15 of frame f-1.
-vsol    sol    0      0.6
+vsol    sol    0      0.64
 rsol    sol    el     100k
 cdl     el     iin    0.5p
 ifar    el     iin    pwl(0 0
@@ -53,8 +53,8 @@ cadc out 0 2p
 .options method=gear klu
 .control
 set num_threads=1
-save v(out) v(vclamp) v(vdd) i(vdd) v(xdut.v1)
+save v(out) v(vclamp) v(vdd) i(vdd) v(xdut.xfront.v1)
 tran 20n 136u 0 10n
-write channel.raw v(out) v(vclamp) v(vdd) i(vdd) v(xdut.v1)
+write channel.raw v(out) v(vclamp) v(vdd) i(vdd) v(xdut.xfront.v1)
 .endc
 .end

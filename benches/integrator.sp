@@ -12,7 +12,7 @@ raktia integrator: switch resistances, leakage into in and C1
 * ------------------------------------------------------------------------------
 vdd     vdd      0      {vdd}
 vrst    rst      0      0
-vin     in       0      0.6
+vin     in       0      0.64
 vout    out      0      dc 0.85 ac 1 pulse(0.80 0.90 100n 100n 100n 10u 20u)
 vpre    vpre_src 0      dc 0.85 ac 0
 rpre    vpre_src vpre   10k
@@ -73,10 +73,10 @@ end
 let leak_pa = $leak * 1e12
 echo "leak_pa = $&leak_pa"
 
-* rst TG at 0.60 V, 10 mV across it
+* rst TG at vref, 0.64 V, 10 mV across it
 alter vrst dc = $supply
-alter vin dc = 0.595
-alter vout dc = 0.605
+alter vin dc = 0.635
+alter vout dc = 0.645
 op
 let rst_ron = 0.01 / i(vin)
 let rst_ron_kohm = rst_ron / 1e3
@@ -85,8 +85,8 @@ echo "rst_ron_kohm = $&rst_ron_kohm"
 echo "rst_pole_mhz = $&rst_pole_mhz"
 
 * Precharge TG at vpre, from vpre's impedance into in less the 10 kOhm
-alter vin dc = 0.6
-alter vout dc = 0.6
+alter vin dc = 0.64
+alter vout dc = 0.64
 alter @vout[acmag] = 0
 alter @vpre[acmag] = 1
 ac lin 1 1meg 1meg

@@ -10,13 +10,13 @@ raktia noise: phase-by-phase .noise with the sampled kT/C terms, an estimate
 * Bench resistors are noiseless, so the figure is the channel's own.
 vdd     vdd    0      {vdd}
 ibias   vdd    ibias  1u
-vrefsrc vrs    0      0.6
+vrefsrc vrs    0      0.64
 rref    vrs    inp    10k noisy=0
 vpsrc   vps    0      0.85
 rpre    vps    vpre   10k noisy=0
 vclsrc  vcs    0      {0.5*vdd}
 rclamp  vcs    vclamp 10k noisy=0
-vsol    sol    0      0.6
+vsol    sol    0      0.64
 rsol    sol    el     100k noisy=0
 cdl     el     inn    0.5p
 ifar    el     inn    dc 0 ac 0
@@ -33,7 +33,7 @@ vsample sample 0      {vdd}
 * operating point with v1 at vpre.
 xbias ibias vdd vbn vdd 0 bias_tree
 xcore inn inp v1 rst vpre vbn vdd 0 core
-vhold v1 hold 0.25
+vhold v1 hold 0.21
 rdc   hold inn 1g noisy=0
 xcds  v1 v3 vclamp clamp sample vdd 0 cds_sampler
 xbuf  v3 out vbn vdd 0 buffer

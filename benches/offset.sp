@@ -2,14 +2,14 @@ raktia offset: input offset at 0 nA with the gain of the same run
 * ------------------------------------------------------------------------------
 * offset.sp    input offset under mismatch
 * ------------------------------------------------------------------------------
-.include cells/channel.spice
+.include cells/front.spice
 
 * ------------------------------------------------------------------------------
 * Force
 * ------------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
 ibias   vdd    ibias  1u
-vrefsrc vrs    0      0.6
+vrefsrc vrs    0      0.64
 rref    vrs    vref   10k
 vpsrc   vps    0      0.85
 rpre    vps    vpre   10k
@@ -20,18 +20,8 @@ rclk    clks   clk    1k
 vrstn   rsts   0      pwl(0 0 2u 0 2.005u {vdd})
 rrstn   rsts   rst_n  1k
 
-* Step guide. The kit's logic cells carry no junction areas, so ngspice can
-* cross a clock edge in one long step and let a flip-flop race through. This
-* unconnected source puts a breakpoint every 0.25 ns in the first 5 ns after
-* each clock edge, and tran holds the step to 10 ns elsewhere. A guide at 0.5 ns
-* and 20 ns gave the same offset without mismatch but lost a counter bit in a
-* third of the mismatch draws.
-vguide  guide  0      pwl(0 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 1
-+                         2n 0 2.25n 1 2.5n 0 2.75n 1 3n 0 3.25n 1 3.5n 0 3.75n 1
-+                         4n 0 4.25n 1 4.5n 0 4.75n 1 5n 0 500n 0) r=0 td=0.5u
-
 * Bench electrode. Frame 0 is at 0 nA and frame 1 at +6 nA.
-vsol    sol    0      0.6
+vsol    sol    0      0.64
 rsol    sol    el     100k
 cdl     el     iin    0.5p
 ifar    el     iin    pwl(0 0 17u 0 17.005u 6n)
@@ -39,8 +29,25 @@ ifar    el     iin    pwl(0 0 17u 0 17.005u 6n)
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-xdut iin vref vpre vclamp ibias clk rst_n out valid vdd 0 channel
+xdut iin vref vpre vclamp ibias rst_n rst clamp sample out vdd 0 front
 cadc out 0 2p
+
+* The phase sequencer runs as its RTL in Icarus (d_cosim, through the bench's
+* wrapper benches/offset_sequencer.sv), so that a draw simulates the analog
+* blocks alone: at transistor level its flip-flops need a step guide at every
+* clock edge. Its outputs change 0.35 ns after the bridge sees the clock and
+* ramp in 0.25 ns, near the 0.1 to 0.6 ns edges of the synthesised flip-flops;
+* they cross mid-supply 4.0 ns after the clock source's edge against 2.8 ns for
+* the flip-flops (make logic-check). A fine transistor-level run gave the same
+* offset within 1.3 pA in every draw (note "Offset bench: the sequencer as RTL in the offset runs").
+aclkin  [clk rst_n] [dclk drst_n] tologic
+.model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+aseq    [dclk drst_n] [~drst ~dclamp dsample dvalid] sequencer
+.model sequencer d_cosim simulation="ivlng" delay=0.35n
++ sim_args=["$ROOT/build/logic/offset_sequencer.vvp"]
+aphase  [drst dclamp dsample dvalid] [rst clamp sample valid] tophase
+.model tophase dac_bridge out_low=0 out_high={vdd} t_rise=0.25n t_fall=0.25n
+cvalid  valid 0 5f
 
 * ------------------------------------------------------------------------------
 * Control

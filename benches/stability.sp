@@ -8,13 +8,13 @@ raktia stability: loop gain of the reset and integration loops by double injecti
 * ------------------------------------------------------------------------------
 vdd     vdd  0     {vdd}
 ibias   vdd  ibias 1u
-vrefsrc vrs  0     0.6
+vrefsrc vrs  0     0.64
 rref    vrs  inp   10k
 vpsrc   vps  0     0.85
 rpre    vps  vpre  10k
 vclsrc  vcs  0     {0.5*vdd}
 rclamp  vcs  vclamp 10k
-vsol    sol  0     0.6
+vsol    sol  0     0.64
 rsol    sol  el    100k
 cdl     el   x     0.5p
 vrst    rst    0   {vdd}
@@ -29,7 +29,7 @@ vsample sample 0   0
 * state a DC operating point and is invisible above 10 Hz. vhold sets that
 * point to v1 = vpre, where the series TG is weakest.
 xbias ibias vdd vbn vdd 0 bias_tree
-xota  y inp v1 vbn vdd 0 ota
+xota  y inp v1 vbn vdd 0 sx sy ota
 xint  x v1 rst vpre vdd 0 integrator
 vhold v1 hold 0
 rdc   hold x 1g
@@ -40,6 +40,11 @@ cadc  out 0 2p
 * Tian probe: vtian carries the voltage injection, itian the current injection
 vtian x y dc 0 ac 0
 itian 0 x dc 0 ac 0
+
+* Tian probe of the servo loop, between the sense inverter's output sx and the
+* PMOS tail's gate sy, which the core joins
+vtians sx sy dc 0 ac 0
+itians 0  sx dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Control
@@ -59,12 +64,23 @@ alter vtian ac = 0
 alter itian ac = 1
 ac dec 20 10 1g
 write stability_reset_i.raw v(x) i(vtian)
+alter itian ac = 0
+
+* servo loop in the reset state
+alter vtians ac = 1
+ac dec 20 10 1g
+write stability_servo_v.raw v(sx) i(vtians)
+alter vtians ac = 0
+alter itians ac = 1
+ac dec 20 10 1g
+write stability_servo_i.raw v(sx) i(vtians)
+alter itians ac = 0
 
 * integration state, rst and clamp open, sample closed
 alter vrst dc = 0
 alter vclamp dc = 0
 alter vsample dc = $supply_level
-alter vhold dc = 0.25
+alter vhold dc = 0.21
 op
 alter vtian ac = 1
 alter itian ac = 0

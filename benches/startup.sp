@@ -9,7 +9,7 @@ raktia startup: supply ramp, reset release and the first good frame
 * ------------------------------------------------------------------------------
 vdd     vdd    0      pwl(0 0 10u {vdd})
 ibias   vdd    ibias  pwl(0 0 10u 1u)
-vrefsrc vrs    0      pwl(0 0 10u 0.6)
+vrefsrc vrs    0      pwl(0 0 10u 0.64)
 rref    vrs    vref   10k
 vpsrc   vps    0      pwl(0 0 10u 0.85)
 rpre    vps    vpre   10k
@@ -29,7 +29,7 @@ vguide  guide  0      pwl(0 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 1
 +                         4n 0 4.25n 1 4.5n 0 4.75n 1 5n 0 500n 0) r=0 td=0.5u
 
 * Bench electrode. Frames 0 to 4 and 6 at +3 nA, frame 5 at -3 nA to show a response.
-vsol    sol    0      pwl(0 0 10u 0.6)
+vsol    sol    0      pwl(0 0 10u 0.64)
 rsol    sol    el     100k
 cdl     el     iin    0.5p
 ifar    el     iin    pwl(0 3n 91u 3n 91.005u -3n 107u -3n 107.005u 3n)

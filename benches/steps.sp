@@ -10,7 +10,7 @@ raktia steps: full-scale steps in both loop states and a servo step
 * that the servo holds the rails to.
 vdd     vdd    0      {vdd}
 ibias   vdd    ibias  1u
-vrefsrc vrs    0      pwl(0 0.6 2u 0.6 2.005u 0.62)
+vrefsrc vrs    0      pwl(0 0.64 2u 0.64 2.005u 0.66)
 rref    vrs    inp    10k
 vpsrc   vps    0      0.85
 rpre    vps    vpre   10k
@@ -27,7 +27,7 @@ vsmps   smps   0      pwl(0 0 6u 0 6.005u {vdd} 15u {vdd} 15.005u 0 22u 0 22.005
 rsmp    smps   sample 1k
 
 * Bench electrode: +6 nA ramps v1 down in frame 0, -6 nA up in frame 1.
-vsol    sol    0      0.6
+vsol    sol    0      0.64
 rsol    sol    el     100k
 cdl     el     inn    0.5p
 ifar    el     inn    pwl(0 6n 15.5u 6n 15.505u -6n)
@@ -36,7 +36,7 @@ ifar    el     inn    pwl(0 6n 15.5u 6n 15.505u -6n)
 * DUT
 * ------------------------------------------------------------------------------
 xbias ibias vdd vbn vdd 0 bias_tree
-xota  inn inp v1 vbn vdd 0 ota
+xota  inn inp v1 vbn vdd 0 sg sg ota
 xint  inn v1 rst vpre vdd 0 integrator
 xcds  v1 v3 vclamp clamp sample vdd 0 cds_sampler
 xbuf  v3 out vbn vdd 0 buffer

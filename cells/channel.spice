@@ -1,34 +1,10 @@
 * ------------------------------------------------------------------------------
-* channel.spice    one raktia channel, blocks and wire loads
+* channel.spice    one raktia channel: analog front end and phase sequencer
 * ------------------------------------------------------------------------------
-.include cells/core.spice
+.include cells/front.spice
 .include build/logic/phase_sequencer.spice
 
 .subckt channel iin vref vpre vclamp ibias clk rst_n out valid vdd vss
-
-* ------------------------------------------------------------------------------
-* Blocks
-* ------------------------------------------------------------------------------
-xbias ibias rst_n vbn vdd vss bias_tree
-xcore iin vref v1 rst vpre vbn vdd vss core
-xcds  v1 v3 vclamp clamp sample vdd vss cds_sampler
-xbuf  v3 out vbn vdd vss buffer
-xseq  clk rst_n rst clamp sample valid vdd vss phase_sequencer
-
-* ------------------------------------------------------------------------------
-* Wire load estimates between blocks
-* ------------------------------------------------------------------------------
-* iin and v3 are kept short, because C_p on v3 costs gain and C on iin costs
-* loop gain in the integration phase.
-cwire_iin    iin    vss 5f
-cwire_vref   vref   vss 5f
-cwire_v1     v1     vss 10f
-cwire_v3     v3     vss 3f
-cwire_vclamp vclamp vss 5f
-cwire_vbn    vbn    vss 20f
-cwire_vpre   vpre   vss 5f
-cwire_rst    rst    vss 5f
-cwire_clamp  clamp  vss 5f
-cwire_sample sample vss 5f
-cwire_out    out    vss 10f
+xfront iin vref vpre vclamp ibias rst_n rst clamp sample out vdd vss front
+xseq   clk rst_n rst clamp sample valid vdd vss phase_sequencer
 .ends channel

@@ -17,7 +17,7 @@ xc1   in   p    sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6                          
 * ------------------------------------------------------------------------------
 * At ss, 0 C only the NMOS conducts at vref, and it drives C_in + C1 inside the
 * reset loop. L = 0.5 um holds the off leakage into in under 0.1 pA at 70 C.
-xrn   in   rst  out  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.5  ad=0.435  as=0.435  pd=3.58  ps=3.58   $ 5.8 kOhm at 0.60 V at ss, 0 C, pole 28 MHz with C_in 0.8 pF
+xrn   in   rst  out  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.5  ad=0.435  as=0.435  pd=3.58  ps=3.58   $ 7.3 kOhm at vref, 0.64 V, at ss, 0 C: pole 22 MHz with C_in 0.8 pF, 4.0 times the reset loop's crossing
 xrp   in   rstb out  vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.5  ad=0.435  as=0.435  pd=3.58  ps=3.58   $ as xrn, so the two channel charges partly cancel
 
 * ------------------------------------------------------------------------------

@@ -163,12 +163,13 @@ device ota_pd   sky130_fd_pr__pfet_01v8     [list w $hp l $lu nf $fingers topc 1
 set wtn [expr {[size xtn w] / 4.0}]
 set wtp [expr {[size xtp w] / 20.0}]
 set cc  [size xcc w]
-set csg [size xcsg w]
+set csgw [size xcsg w]
+set csgl [size xcsg l]
 device ota_tn   sky130_fd_pr__nfet_01v8     [list w $wtn l [size xtn l] nf 4 topc 0 botc 1]
 device ota_tp   sky130_fd_pr__pfet_01v8     [list w $wtp l [size xtp l] nf 20 topc 0 botc 1]
 device ota_rz   sky130_fd_pr__nfet_01v8_lvt [list w [size xrz w] l [size xrz l] nf 1 topc 1 botc 0]
 device ota_cc   sky130_fd_pr__cap_mim_m3_1  [list w $cc l $cc]
-device ota_csg  sky130_fd_pr__cap_mim_m3_1  [list w $csg l $csg]
+device ota_csg  sky130_fd_pr__cap_mim_m3_1  [list w $csgw l $csgl]
 
 # ------------------------------------------------------------------------------
 # OTA row
@@ -300,11 +301,16 @@ set xcc [expr {$xvdd + 3.5 + $half + 0.93}]
 set ycc [expr {[bus out] + 1.2 - $half}]
 place ota_cc $xcc $ycc
 set xend [expr {$xvdd + 1.5}]
-set stops [list oa [expr {$xsg - 0.5}] ob $xend out [expr {$xcc - $half}] sg [expr {$xsg + 0.5}]]
+set stops [list oa [expr {$xsg - 0.5}] ob $xend out [expr {$xcc - $half}] sg [expr {$xsg - 1.0}]]
 foreach net $buses {
     rect m3 -1.5 [expr {[bus $net] - 0.25}] [dict get $stops $net] [expr {[bus $net] + 0.25}]
-    tag $net m3 -1.2 [bus $net] [expr {$net eq "out"}]
+    tag $net m3 -1.2 [bus $net] [expr {$net in {out sg}}]
 }
+
+# The PMOS tail's gate ends on a stub of its own, sgt, beside the end of the sg
+# bus; the core joins the two, and the stability bench probes the servo there
+rect m3 [expr {$xsg - 0.5}] [expr {[bus sg] - 0.25}] [expr {$xsg + 0.5}] [expr {[bus sg] + 0.25}]
+tag sgt m3 $xsg [bus sg] 1
 
 # Gate buses below the row, oa and ob joined to their drain buses at the left
 foreach net $gates {
@@ -338,27 +344,31 @@ via 3 $right [expr {$yrz + 1.8}]
 rect m4 [expr {$right - 0.3}] [expr {$yrz + 1.6}] [expr {$right + 0.3}] [expr {$ycc - $half + 0.7}]
 tag mz m4 $right [expr {$yrz + 1.8}]
 
-# Servo cap below the row, top plate up to the sg bus in m4
-set xcs 20.0
-set ycs [expr {$floor - 2.0 - $csg / 2 - 0.2}]
+# Servo cap below the row, right of the NMOS tail: top plate up to the sg bus
+# in m4, bottom plate up to the n rail (nbot) in m2 between two columns
+set xcs [expr {15.5 + $csgw / 2}]
+set ycs [expr {$floor - 2.0 - $csgl / 2 - 0.2}]
 place ota_csg $xcs $ycs
-set xm4 [expr {$xcs - 2.0}]
+set xm4 [expr {$xcs - $csgw / 2 + 3.0}]
 rect m4 [expr {$xm4 - 0.3}] $ycs [expr {$xm4 + 0.3}] [expr {[bus sg] + 0.3}]
 via 3 $xm4 [bus sg]
+set xb [expr {(ceil(($xcs + $csgw / 2 - 6.0) / $pitch) - 0.5) * $pitch}]
+rect m3 [expr {$xb - 0.3}] [expr {$ycs + $csgl / 2 - 1.0}] [expr {$xb + 0.3}] [expr {$floor - 0.6}]
+via 2 $xb [expr {$floor - 1.0}]
+rect m2 [expr {$xb - 0.14}] [expr {$floor - 1.2}] [expr {$xb + 0.14}] [expr {$nrail - 0.06}]
+via 1 $xb [expr {$nrail - 0.25}]
 
-# Guard ring on vss, the servo cap's bottom plate tied to it
-set ybottom [expr {min($ycs - 7.0, $yrz - 1.5)}]
+# Guard ring on vss
+set ybottom [expr {min($ycs - $csgl / 2 - 2.0, $yrz - 1.5)}]
 set ytop [expr {[bus sg] + 2.0}]
 ring $xleft $ybottom [expr {$xcc + $half + 2.5}] $ytop
-rect m3 [expr {$xcs - 1.0}] $ybottom [expr {$xcs + 1.0}] [expr {$ycs - 5.0}]
-via 2 $xcs [expr {$ybottom + 0.6}]
-via 1 $xcs [expr {$ybottom + 0.05}]
-rect m2 [expr {$xcs - 0.14}] [expr {$ybottom - 0.1}] [expr {$xcs + 0.14}] [expr {$ybottom + 0.8}]
 tag vss m1 $xleft 0 1
 gds write $out/ota.gds
 set otaleft [expr {$xleft - 0.3}]
 set otain [low inn]
 set otaout [bus out]
+set otasg [bus sg]
+set otaxsg $xsg
 set otatap $ntap
 set otatop $ytop
 
@@ -482,6 +492,7 @@ set xint [expr {$otaleft - 4.0 - ($xright + 1.5)}]
 set yint [expr {$otaout - [bus out]}]
 place integrator $xint $yint
 place ota 0 0
+rect m3 [expr {$otaxsg - 1.2}] [expr {$otasg - 0.25}] [expr {$otaxsg - 0.3}] [expr {$otasg + 0.25}]
 set xjog [expr {$otaleft - 2.0}]
 rect m3 [expr {$xint + $xright}] [expr {$otaout - 0.25}] -1.2 [expr {$otaout + 0.25}]
 rect m3 [expr {$xint + $xright}] [expr {$yint + [bus in] - 0.25}] [expr {$xjog + 0.3}] [expr {$yint + [bus in] + 0.25}]

@@ -79,7 +79,7 @@ def measure(folder):
     result = figures(CURRENTS_NA, out, clamp)
 
     # Step to vpre left at the first sample
-    v1 = record.real("v(xdut.v1)")
+    v1 = record.real("v(xdut.xfront.v1)")
     settle = [settle_mv(time, v1, frame) for frame in FRAMES]
     worst = int(np.argmax(np.abs(settle)))
     print(f"v1 at the first sample, from its settled ramp: worst {settle[worst]:+.3f} mV in frame {FRAMES[worst]}")

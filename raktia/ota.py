@@ -10,6 +10,9 @@ POINTS        = ("lo", "mid", "hi")
 VPRE          = 0.85
 WINDOW_DB     = 50.0
 PARTING_LIMIT = 50e-6
+SPAN          = (-0.24, 0.66)
+GRID_STEP     = 0.005
+WINDOW_STEP   = 0.02
 
 
 def middle_gain(record):
@@ -29,26 +32,47 @@ def middle_gain(record):
     return -(v_out[high] - v_out[low]) / (v_in[high] - v_in[low])
 
 
-def sweep(record):
+def branches(record):
+    """The up and down branches of the slow sweep, resampled on one grid of shift.
+
+    The sweep is a transient that ramps vshift up and back down. The loop lags
+    the ramp through its 1 GOhm and 1 pF, but each point still lies on the
+    OTA's DC curve where it meets the line out = inn + shift with shift taken
+    as out - inn, as in a DC sweep at that shift. Each branch is cut at the top
+    and kept where that shift rises strictly; both must span SPAN.
+    """
     v_out = record.real("v(out)")
     v_inn = record.real("v(inn)")
     if v_out.size < 5:
         raise raw.MeasureError(f"{record.path}: sweep has fewer than five points")
-    return v_out, v_inn
+    shift = v_out - v_inn
+
+    turn = int(np.argmax(shift))
+    rising = (shift[:turn + 1], v_out[:turn + 1], v_inn[:turn + 1])
+    falling = (shift[turn:][::-1], v_out[turn:][::-1], v_inn[turn:][::-1])
+    kept = []
+    for s, o, i in (rising, falling):
+        keep = np.concatenate(([True], np.diff(s) > 0))
+        kept.append((s[keep], o[keep], i[keep]))
+    low = max(s[0] for s, _, _ in kept)
+    high = min(s[-1] for s, _, _ in kept)
+    if min(s.size for s, _, _ in kept) < 5 or low > SPAN[0] or high < SPAN[1]:
+        raise raw.MeasureError(f"{record.path}: a branch of the sweep does not span "
+                               f"{SPAN[0]:g} to {SPAN[1]:g} V of out - inn")
+    grid = np.arange(low, high, GRID_STEP)
+    return [(np.interp(grid, s, o), np.interp(grid, s, i)) for s, o, i in kept]
 
 
 def parting(up, down):
-    # Both sweeps step the same shift grid, one of them in reverse. A stage 1
-    # with hysteresis settles to other branches on the way back.
-    out_up, inn_up = up
-    out_down, inn_down = down
-    if out_up.size != out_down.size:
-        raise raw.MeasureError("up and down sweeps have different lengths")
-    return float(np.max(np.abs(inn_up - inn_down[::-1])))
+    # Both branches are on the same shift grid. A stage 1 with hysteresis
+    # settles to other branches on the way back.
+    return float(np.max(np.abs(up[1] - down[1])))
 
 
 def window(up):
     v_out, v_inn = up
+    step = max(1, int(round(WINDOW_STEP / GRID_STEP)))
+    v_out, v_inn = v_out[::step], v_inn[::step]
     with np.errstate(divide="ignore", invalid="ignore"):
         gain = -np.gradient(v_out) / np.gradient(v_inn)
     good = np.isfinite(gain) & (gain >= 10 ** (WINDOW_DB / 20))
@@ -77,8 +101,11 @@ def measure(folder):
     for point in POINTS:
         gains.append(middle_gain(raw.Record(folder / f"ota_{point}.raw")))
         print(f"{point:>3}: gain {gains[-1]:.4g}")
-    up = sweep(raw.Record(folder / "ota_up.raw"))
-    down = sweep(raw.Record(folder / "ota_down.raw"))
+    if min(gains) <= 0:
+        # Latched: the figure is 0 dB, and the deck leaves the slow sweep out
+        print("stage 1 reverses the gain's sign: latched, the slow sweep is not read")
+        return {"dc_gain_db": 0.0}
+    up, down = branches(raw.Record(folder / "ota_sweep.raw"))
     return figures(gains, parting(up, down), window(up))
 
 

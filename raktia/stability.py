@@ -6,19 +6,23 @@ import numpy as np
 
 from raktia import raw
 
-LOOPS = ("reset", "integrate")
-PROBE = "vtian"
-NODE  = "v(x)"
+# Each loop's probe: the voltage source that breaks it and the node on the
+# side that drives it. The servo loop is probed in the reset state.
+LOOPS = {
+    "reset":     ("vtian", "v(x)"),
+    "integrate": ("vtian", "v(x)"),
+    "servo":     ("vtians", "v(sx)"),
+}
 
 
-def probe_run(folder, name):
+def probe_run(folder, name, probe="vtian", node="v(x)"):
     record = raw.Record(folder / name)
     frequency = record.real("frequency")
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise raw.MeasureError(f"{record.path}: frequency vector is not increasing")
-    node = record.vector(NODE).astype(complex)
-    current = record.vector(f"i({PROBE})", f"{PROBE}#branch").astype(complex)
-    return frequency, node, current
+    voltage = record.vector(node).astype(complex)
+    current = record.vector(f"i({probe})", f"{probe}#branch").astype(complex)
+    return frequency, voltage, current
 
 
 def loop_gain(v_node, v_current, i_node, i_current):
@@ -58,8 +62,9 @@ def crossover(frequency, gain, label):
 def measure_loop(folder, loop):
     v_name = f"stability_{loop}_v.raw"
     i_name = f"stability_{loop}_i.raw"
-    frequency, v_node, v_current = probe_run(folder, v_name)
-    frequency_i, i_node, i_current = probe_run(folder, i_name)
+    probe, node = LOOPS[loop]
+    frequency, v_node, v_current = probe_run(folder, v_name, probe, node)
+    frequency_i, i_node, i_current = probe_run(folder, i_name, probe, node)
     if frequency_i.size != frequency.size or not np.allclose(frequency_i, frequency, rtol=1e-9):
         raise raw.MeasureError(f"{folder / i_name}: frequency points differ from {v_name}")
 

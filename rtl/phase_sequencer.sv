@@ -2,6 +2,10 @@
 // phase_sequencer.sv    frame counter and integrator phase outputs
 // -----------------------------------------------------------------------------
 
+// The offset bench runs this module in ngspice through Icarus, whose default
+// time unit of 1 s would put a whole run at time 0.
+`timescale 1ns / 1ps
+
 module phase_sequencer (
   input  logic clk,
   input  logic rst_n,

@@ -164,7 +164,7 @@ def transient_record(path, timing, out_levels, clamp=MID, end=None, update_cycle
         "v(vclamp)": clamp + clamp_bump * (on_grid(grid, bump) + 10e-6) / -20e-6,
         "v(vdd)":    np.full(grid.size, vdd),
         current_name: on_grid(grid, current),
-        "v(xdut.v1)": on_grid(grid, v1),
+        "v(xdut.xfront.v1)": on_grid(grid, v1),
     }
     for name in drop:
         del vectors[name]
@@ -187,17 +187,19 @@ def ota_records(folder, gains, hysteresis=0.0, window=(0.40, 1.30), levels=(0.42
                   {"v(v-sweep)": sweep, "v(out)": v_out, "v(inn)": v_inn, "v(inp)": v_inp},
                   plot="DC transfer characteristic")
 
-    # 1000 inside the window and 100 outside it, inverting
-    shift = np.arange(-0.25, 0.75 + 1e-9, 0.02)
+    # 1000 inside the window and 100 outside it, inverting; the slow sweep is a
+    # transient that ramps the shift up and back down, with held ends
+    shift = np.arange(-0.25, 0.75 + 1e-9, 0.005)
     out = 0.6 + shift
     gain = np.where((out >= window[0]) & (out <= window[1]), 1000.0, 100.0)
     inn = 0.6 - np.concatenate(([0.0], np.cumsum(np.diff(out) / gain[1:])))
     inn -= np.interp(0.85, out, inn) - 0.6
-    write_raw(folder / "ota_up.raw", {"v(v-sweep)": shift, "v(out)": out, "v(inn)": inn},
-              plot="DC transfer characteristic")
-    down = inn[::-1] + hysteresis * ((out[::-1] > 0.7) & (out[::-1] < 1.0))
-    write_raw(folder / "ota_down.raw", {"v(v-sweep)": shift[::-1], "v(out)": out[::-1], "v(inn)": down},
-              plot="DC transfer characteristic")
+    down = inn + hysteresis * ((out > 0.7) & (out < 1.0))
+    ramp = np.concatenate((shift[:1], shift, shift[-1:], shift[::-1]))
+    v_out = np.concatenate((out[:1], out, out[-1:], out[::-1]))
+    v_inn = np.concatenate((inn[:1], inn, down[-1:], down[::-1]))
+    time = np.arange(ramp.size) * 1e-4
+    write_raw(folder / "ota_sweep.raw", {"time": time, "v(out)": v_out, "v(inn)": v_inn})
 
 
 def ota_expected_gain(gain):
@@ -210,14 +212,14 @@ def ota_expected_gain(gain):
 # Probe records
 # ------------------------------------------------------------------------------
 
-def probe_records(folder, loop, frequency, loop_gain):
+def probe_records(folder, loop, frequency, loop_gain, probe="vtian", node="v(x)"):
     """Probe runs of a loop with unit impedance on both sides of the probe."""
     forward = 2 * loop_gain
     divisor = 2 + forward
     voltage_run = {"frequency": frequency.astype(complex),
-                   "v(x)": (forward + 1) / divisor, "i(vtian)": -1 / divisor}
+                   node: (forward + 1) / divisor, f"i({probe})": -1 / divisor}
     current_run = {"frequency": frequency.astype(complex),
-                   "v(x)": 1 / divisor, "i(vtian)": 1 / divisor}
+                   node: 1 / divisor, f"i({probe})": 1 / divisor}
     write_raw(folder / f"stability_{loop}_v.raw", voltage_run, plot="AC Analysis")
     write_raw(folder / f"stability_{loop}_i.raw", current_run, plot="AC Analysis")
 

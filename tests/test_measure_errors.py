@@ -71,17 +71,16 @@ def test_missing_vector(records, tmp_path, vector):
     assert_clear_failure(records.run_module("channel", tmp_path), "channel.raw", "no vector")
 
 
-def test_missing_down_sweep(records, tmp_path):
+def test_missing_slow_sweep(records, tmp_path):
     records.ota_records(tmp_path, (3000, 3000, 3000))
-    (tmp_path / "ota_down.raw").unlink()
-    assert_clear_failure(records.run_module("ota", tmp_path), "ota_down.raw", "no such file")
+    (tmp_path / "ota_sweep.raw").unlink()
+    assert_clear_failure(records.run_module("ota", tmp_path), "ota_sweep.raw", "no such file")
 
 
 def test_missing_inn_vector(records, tmp_path):
     records.ota_records(tmp_path, (3000, 3000, 3000))
-    records.write_raw(tmp_path / "ota_up.raw", {"v(v-sweep)": [0.0, 0.1], "v(out)": [0.6, 0.7]},
-                      plot="DC transfer characteristic")
-    assert_clear_failure(records.run_module("ota", tmp_path), "ota_up.raw", "no vector")
+    records.write_raw(tmp_path / "ota_sweep.raw", {"time": [0.0, 0.1], "v(out)": [0.6, 0.7]})
+    assert_clear_failure(records.run_module("ota", tmp_path), "ota_sweep.raw", "no vector")
 
 
 def test_equals_sign_in_folder_name(records, tmp_path):

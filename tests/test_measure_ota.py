@@ -42,14 +42,15 @@ def test_parting_sweeps_read_zero(records, tmp_path, capsys):
     status, result = run(records, tmp_path, capsys, (3000, 3000, 3000), hysteresis=2e-3)
     assert status == 0
     assert result["dc_gain_db"] == 0
-    assert result["parting_mv"] == pytest.approx(2.0, abs=1e-6)
+    # taken at equal out - inn, so a step across a gain of 1000 reads 0.1% short
+    assert result["parting_mv"] == pytest.approx(2.0, rel=0.01)
 
 
 def test_parting_under_limit_keeps_gain(records, tmp_path, capsys):
     status, result = run(records, tmp_path, capsys, (3000, 3000, 3000), hysteresis=10e-6)
     assert status == 0
     assert result["dc_gain_db"] > 40
-    assert result["parting_mv"] == pytest.approx(0.01, abs=1e-6)
+    assert result["parting_mv"] == pytest.approx(0.01, rel=0.01)
 
 
 @pytest.mark.parametrize("window", [(0.40, 1.30), (0.55, 1.10)])
@@ -73,3 +74,37 @@ def test_even_sweep_uses_middle_pair(records, tmp_path):
         "v(inn)": 0.9 + sweep, "v(inp)": np.full(sweep.size, 0.9)}, plot="DC transfer characteristic")
     gain = ota.middle_gain(raw.Record(tmp_path / "even.raw"))
     assert gain == pytest.approx(500 + 1e5 * (sweep[4] + sweep[5]))
+
+
+def test_short_sweep_fails(records, tmp_path, capsys):
+    records.ota_records(tmp_path, (3000, 3000, 3000))
+    record = raw.Record(tmp_path / "ota_sweep.raw")
+    keep = record.real("time") < 0.5 * record.real("time")[-1]
+    records.write_raw(tmp_path / "ota_sweep.raw", {
+        name: record.real(name)[keep] for name in ("time", "v(out)", "v(inn)")})
+    assert ota.main(["ota", str(tmp_path)]) != 0
+
+
+def test_lag_of_the_loop_reads_no_parting(records, tmp_path, capsys):
+    # A loop that lags the ramp leaves each point on the OTA's DC curve, at a
+    # shift out - fb that differs from out - inn; out - inn recovers the curve.
+    records.ota_records(tmp_path, (3000, 3000, 3000))
+    record = raw.Record(tmp_path / "ota_sweep.raw")
+    time, v_out, v_inn = (record.real(name) for name in ("time", "v(out)", "v(inn)"))
+    index = np.arange(time.size)
+    turn = np.argmax(v_out)
+    rising = index <= turn
+    # 20 mV at mid-branch and none at the held ends, behind the ramp each way
+    phase = np.where(rising, index / turn, (index - turn) / (time.size - 1 - turn))
+    lag = np.where(rising, -20e-3, 20e-3) * np.sin(np.pi * phase)
+    order = np.argsort(v_out[rising])
+    records.write_raw(tmp_path / "ota_sweep.raw", {
+        "time": time, "v(out)": v_out + lag,
+        "v(inn)": np.interp(v_out + lag, v_out[rising][order], v_inn[rising][order])})
+    status = ota.main(["ota", str(tmp_path)])
+    result = records.figures_of(capsys.readouterr().out)
+    # read at equal out - fb, the 20 mV would part the branches by 0.2 mV where
+    # the gain is 100; what is left is the interpolation across the kinks
+    assert status == 0
+    assert result["parting_mv"] < 0.2 * ota.PARTING_LIMIT * 1e3
+    assert result["dc_gain_db"] > 40

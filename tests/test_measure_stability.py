@@ -73,10 +73,15 @@ def test_margin_of_two_pole_loop(records, tmp_path):
 def test_module_on_ngspice_runs(records, tmp_path):
     records.run_ngspice("tian_one_pole.cir", tmp_path)
     records.run_ngspice("tian_two_pole.cir", tmp_path)
+    frequency = np.logspace(1, 9, 161)
+    records.probe_records(tmp_path, "servo", frequency, 1e3 / (1 + 1j * frequency / 1e3),
+                          probe="vtians", node="v(sx)")
     result = records.run_module("stability", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = records.figures_of(result.stdout)
-    assert set(figures) == {"pm_reset_deg", "pm_integrate_deg", "fc_reset_mhz", "fc_integrate_mhz"}
+    assert set(figures) == {"pm_reset_deg", "pm_integrate_deg", "pm_servo_deg",
+                            "fc_reset_mhz", "fc_integrate_mhz", "fc_servo_mhz"}
+    assert figures["pm_servo_deg"] == pytest.approx(90, abs=1)
     assert figures["pm_integrate_deg"] == pytest.approx(analytic_margin(two_pole_loop)[1], abs=0.5)
     assert figures["fc_reset_mhz"] == pytest.approx(analytic_margin(one_pole_loop)[0] / 1e6, rel=0.01)
 
@@ -96,9 +101,11 @@ def poles(gain, *corners):
     return result
 
 
-def run(records, folder, capsys, reset, integrate):
+def run(records, folder, capsys, reset, integrate, servo=None):
     records.probe_records(folder, "reset", FREQUENCY, reset)
     records.probe_records(folder, "integrate", FREQUENCY, integrate)
+    records.probe_records(folder, "servo", FREQUENCY, poles(100, 1e3) if servo is None else servo,
+                          probe="vtians", node="v(sx)")
     status = stability.main(["stability", str(folder)])
     captured = capsys.readouterr()
     return status, records.figures_of(captured.out), captured.err
@@ -120,6 +127,16 @@ def test_written_records_give_known_margins(records, tmp_path, capsys):
     assert result["fc_reset_mhz"] == pytest.approx(fc / 1e6, rel=0.005)
     margin = 180 - np.degrees(np.arctan(fc / 1e3) + np.arctan(fc / 1e6))
     assert result["pm_reset_deg"] == pytest.approx(margin, abs=0.1)
+    assert result["pm_servo_deg"] == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(100 ** 2 - 1))), abs=0.1)
+
+
+def test_servo_loop_read_through_its_own_probe(records, tmp_path, capsys):
+    healthy = poles(1000, 1e3, 1e6)
+    status, result, _ = run(records, tmp_path, capsys, healthy, healthy, poles(1000, 1e3, 1e5))
+    assert status == 0
+    fc = _two_pole_crossing(1000, 1e3, 1e5)
+    assert result["fc_servo_mhz"] == pytest.approx(fc / 1e6, rel=0.005)
+    assert result["pm_servo_deg"] < result["pm_reset_deg"]
 
 
 def _two_pole_crossing(gain, first, second):

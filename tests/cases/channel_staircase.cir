@@ -17,7 +17,7 @@ vout    out     0  pwl(0 0.9
 vclamp  vclamp  0  dc 0.90047
 
 * Integrator output, a straight ramp from vpre at cycle 5 of every frame
-vramp   xdut.v1 0  pulse(0.85 0.41 6.5u 11u 5n 0 16u)
+vramp   xdut.xfront.v1 0  pulse(0.85 0.41 6.5u 11u 5n 0 16u)
 
 * Supply with 10 uA of static load and 20 uA in cycles 2 to 5 of every frame
 vdd     vdd     0  dc 1.8
@@ -27,6 +27,6 @@ iload   vdd     0  pulse(0 20u 3.5u 10n 10n 3.99u 16u)
 .control
 set num_threads=1
 tran 0.2u 140u
-write channel.raw v(out) v(vclamp) v(vdd) i(vdd) v(xdut.v1)
+write channel.raw v(out) v(vclamp) v(vdd) i(vdd) v(xdut.xfront.v1)
 .endc
 .end

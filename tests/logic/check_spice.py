@@ -16,6 +16,12 @@ DECK     = ROOT / "tests/logic/phase_sequencer_tb.spice"
 NETLIST  = ROOT / "build/logic/phase_sequencer.spice"
 RUN_DIR  = ROOT / "build/logic/check"
 
+# The offset bench runs the RTL through d_cosim in place of the netlist; the
+# same table and edge times hold for it, and its levels in the operating point
+COSIM_DECK    = ROOT / "tests/logic/offset_sequencer_tb.spice"
+COSIM_VVP     = ROOT / "build/logic/offset_sequencer.vvp"
+COSIM_RUN_DIR = ROOT / "build/logic/check_cosim"
+
 VDD       = 1.8
 T_STOP    = 40e-6
 T_RELEASE = 2e-6
@@ -95,7 +101,7 @@ def value_at(times, values, t):
     return values[-1]
 
 
-def run_ngspice(netlist, run_dir):
+def run_ngspice(netlist, run_dir, template=DECK):
     if "PDK_ROOT" not in os.environ:
         fail("PDK_ROOT is not set")
     if shutil.which("ngspice") is None:
@@ -110,9 +116,10 @@ def run_ngspice(netlist, run_dir):
     for stale in ("phases.txt", "ngspice.log"):
         (run_dir / stale).unlink(missing_ok=True)
 
-    deck = DECK.read_text()
+    deck = template.read_text()
     deck = deck.replace("@PDK_ROOT@", os.environ["PDK_ROOT"])
     deck = deck.replace("@NETLIST@", str(netlist))
+    deck = deck.replace("@VVP@", str(netlist))
     deck = deck.replace("@DATA@", "phases.txt")
     (run_dir / "phase_sequencer_tb.spice").write_text(deck)
 
@@ -168,9 +175,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--run-dir", type=Path, default=RUN_DIR)
+    parser.add_argument("--cosim", action="store_true",
+                        help="check the offset bench's d_cosim sequencer instead")
     args = parser.parse_args()
+    if args.cosim:
+        netlist, run_dir, template = COSIM_VVP, COSIM_RUN_DIR, COSIM_DECK
+    else:
+        netlist, run_dir, template = args.netlist, args.run_dir, DECK
 
-    times, waves = read_data(run_ngspice(args.netlist.resolve(), args.run_dir.resolve()))
+    times, waves = read_data(run_ngspice(netlist.resolve(), run_dir.resolve(), template))
     expected = expected_edges()
     problems = []
 
@@ -193,7 +206,7 @@ def main():
                       f"({(got[0] - ref[0]) * 1e9:+.1f} ns)")
 
     # Levels at mid-cycle, reset included
-    probes = [1.0e-6] + [T_FIRST + (n + 0.5) * T_CLOCK for n in range(1, 39)]
+    probes = [0.0, 1.0e-6] + [T_FIRST + (n + 0.5) * T_CLOCK for n in range(1, 39)]
     for t in probes:
         want = expected_level(t)
         for name in SIGNALS:

@@ -1,0 +1,43 @@
+// -----------------------------------------------------------------------------
+// offset_sequencer.sv    the phase sequencer as the offset bench runs it
+// -----------------------------------------------------------------------------
+// The offset bench runs rtl/phase_sequencer.sv in ngspice through Icarus
+// (d_cosim). Two differences between that and the synthesised flip-flops are
+// taken up here, in the bench and not in the product:
+// - d_cosim starts every output at 0 in the operating point, where the
+//   flip-flops of rst and clamp are set by rst_n. rst and clamp leave here
+//   inverted, and the deck inverts them back (~ on the port), so that both
+//   are high in the operating point as in the circuit.
+// - An asynchronous reset that is low from time 0 has no falling edge in
+//   Verilog, so the sequencer's rst_n also sees a falling edge at time 0.
+
+`timescale 1ns / 1ps
+
+module offset_sequencer (
+  input  logic clk,
+  input  logic rst_n,
+  output logic rst_b,
+  output logic clamp_b,
+  output logic sample,
+  output logic valid
+);
+
+  logic rst;
+  logic clamp;
+  logic start = 1'b1;
+
+  initial start = 1'b0;
+
+  phase_sequencer sequencer (
+    .clk    (clk),
+    .rst_n  (rst_n & ~start),
+    .rst    (rst),
+    .clamp  (clamp),
+    .sample (sample),
+    .valid  (valid)
+  );
+
+  assign rst_b   = ~rst;
+  assign clamp_b = ~clamp;
+
+endmodule

@@ -138,6 +138,44 @@ The OTA therefore stops meeting ota_gain at C1, the fast transistors at 70 C wit
 
 Draws 9 to 20 at C1 were stopped before they finished. The ota bench was not run at C2, C3, P2 and P3, and the channel bench only at C1. A run at C2 (`--corner ss_0C --at vdd=1.98 --samples 0`) ended after 472 s in its down sweep with "ngspice: exit code -15" (SIGTERM) and was not repeated. P2 and P3 share the ff_70C transistors at 1.98 V, and the OTA's DC gain does not depend on the MIM, so the ff_70C corner's own ota run stands for both.
 
-## 5. After the extraction and bench changes
+## 6. After the extraction and bench changes
 
 The sign-off run of commit 25861e5 holds the fast, hot, low-supply crossing as the project's row ota_gain_ff_lowvdd (20 draws at ff, 1.62 V, 70 C, drawn core extracted with each source on its rail). It gave 37.78 to 44.32 dB, with 9 of the 20 draws under 40 dB, so the row stands in signoff/pending. The lowest gain is at the high test point (vpre + 0.43 V) in every draw, where the OTA's window ends at 1.62 V.
+
+## 7. vref at 0.64 V: three attempts at ota_gain_ff_lowvdd
+
+The row ota_gain_ff_lowvdd (20 draws at C1) stayed under 40 dB while vref was 0.60 V. Three attempts are recorded here, each with the ota bench at C1 and its 20 draws on the extracted core (`signoff sim signoff/raktia.toml ota --corner ff_70C`, which runs ota_gain at ff_70C and the row at 1.62 V).
+
+| Attempt | Change | Worst of 20 draws at C1 | ss_0C, worst draw and least PMOS tail V_DS |
+|---|---|---|---|
+| 1 | none, vref 0.60 V (sign-off runs of 25861e5 and 43a23da; the transient sweep of note "OTA bench: the slow sweep as a transient" gave 37.75 dB on the same draws) | 37.78 dB, 9 draws under 40 | 48.61 dB, 0.107 V |
+| 2 | vref 0.64 V in the ota bench, test levels left at vref + shift, so they rose by 40 mV as well | 35.19 dB, 18 under 40 | not judged |
+| 3 | vref 0.64 V, test levels back at 0.42, 0.85 and 1.28 V (shifts -0.22, 0.21 and 0.64 V) | 44.59 dB, none under 40 | 48.43 dB, 0.075 V |
+
+The rails sit at vref - V_GS,n and vref + V_SG,p, so vref shares the headroom between the two tails. At 0.64 V ptop stands 40 mV higher at C1, where the window closes from the top, and the PMOS tail at ss_0C keeps 75 mV in every draw, above the 60 mV that the design asks. Attempt 2 only showed that the bench's test levels must stay where v1 runs. vref is now 0.64 V in every bench, and vsol follows it; the reason stands beside the tails in cells/ota.spice. The step from vref to vpre is 0.21 V instead of 0.25 V.
+
+## 8. Crossings after vref 0.64 V and the servo's Miller capacitor
+
+With vref at 0.64 V and xcsg from sg to nbot (note "OTA: the common-mode servo's own loop"), the block benches were run again without mismatch at all six crossings, on the extracted core, with the commands of Section 1 (scripts/crossings/crossings.toml now names the oriented netlists as signoff/raktia.toml does). The channel, bias and buffer benches were not run again: the bias tree and buffer did not change, and the channel's rows at the locked corners come from the sign-off run.
+
+| Figure | C1 | C2 | C3 | P1 | P2 | P3 |
+|---|---|---|---|---|---|---|
+| stability.pm_reset_deg | 65.20 | 69.47 | 62.33 | 76.12 | 59.18 | 66.08 |
+| stability.pm_integrate_deg | 102.14 | 97.59 | 96.37 | 105.42 | 96.06 | 97.35 |
+| stability.pm_servo_deg | 57.26 | 65.42 | 58.84 | 71.40 | 60.66 | 67.72 |
+| stability.fc_servo_mhz | 5.09 | 5.35 | 5.25 | 4.95 | 4.84 | 4.95 |
+| steps.servo_settle_us | 0.221 | 0.226 | 0.216 | 0.186 | 0.241 | 0.251 |
+| steps.servo_swings | 1 | 1 | 1 | 0 | 1 | 1 |
+| steps.reset_settle_us | 1.015 | 1.037 | 0.904 | 0.978 | 0.920 | 1.067 |
+| steps.reset_swings | 4 | 4 | 2 | 3 | 4 | 4 |
+| steps.ramp_left_mv | -3.05 | -1.87 | -1.87 | -2.23 | -2.43 | -2.48 |
+| steps.reset_level_mv | 0.126 | 0.580 | 0.580 | 0.114 | 0.703 | 0.702 |
+| ota.dc_gain_db | 47.23 | 50.79 | 50.79 | 51.27 | 50.36 | 50.36 |
+| ota.window_low_v | 0.430 | 0.370 | 0.370 | 0.351 | 0.430 | 0.430 |
+| ota.window_high_v | 1.229 | 1.348 | 1.348 | 1.349 | 1.328 | 1.328 |
+| ota.c_in_ff | 219.1 | 227.3 | 224.4 | 238.4 | 200.6 | 212.5 |
+| integrator.rst_ron_kohm | 6.17 | 2.47 | 2.47 | 7.35 | 2.71 | 2.71 |
+| integrator.rst_pole_mhz | 27.3 | 65.4 | 68.2 | 22.0 | 62.2 | 59.6 |
+| integrator.series_ron_peak_kohm | 5.31 | 1.36 | 1.39 | 99.35 | 0.76 | 0.75 |
+
+Every loop keeps 55 degrees at every crossing; the lowest are the servo at C1 (57.3 degrees) and the reset loop at P2, the transistors of ff_70C (59.2). The servo now settles with one swing or none, against 5 to 9 before. The rst TG's pole stays 4.0 times above the reset loop's crossing at P1, the transistors of ss_0C, and further above it elsewhere. The 50 dB window's low edge rose to 0.43 V with fast transistors, against v1's lowest level of 0.42 V at the end of a -6 nA ramp; the bench's low test point still reads 47 dB or more there.
