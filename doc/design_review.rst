@@ -9,7 +9,7 @@ raktia design review
 1. Findings
 ===========
 
-Before design work the plan was read against the specification and the locked rows, and each finding below came with a failing case worked through with hand calculations and single-device DC sweeps. The table gives the case, its severity, the fix taken into the plan and the test or run that covers it. Status figures come from the schematic at the corner named, in the sign-off run that .ci/run made on a clean clone of commit 81b824b, unless a block run is named. Where a status has since moved, it points to Section 3, whose figures come from the run of commit 43a23da. A test that is not built yet is said so, and its row stands in signoff/pending.
+Before design work the plan was read against the specification and the locked rows, and each finding below came with a failing case worked through with hand calculations and single-device DC sweeps. The table gives the case, its severity, the fix taken into the plan and the test or run that covers it. Status figures come from the schematic at the corner named, in the sign-off run that .ci/run made on a clean clone of commit 81b824b, unless a block run is named. Where a status has since moved, it points to Section 3, whose figures come from the run of commit baf05d8. A test that is not built yet is said so, and its row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -32,13 +32,13 @@ Before design work the plan was read against the specification and the locked ro
      - Serious
      - lvt pair with its body on its source, PMOS mirror at low density, tail V_DS about 80 mV, vclamp at 0.45 vdd.
      - channel.inl_pct at ss_0C; buffer bench at ss_0C (rows buffer_low and buffer_high).
-     - Open. Window 0.514 to 1.156 V at ss_0C (commit 43a23da); the low edge misses and stays listed, while inl at ss_0C_lowcap is met at 0.70%.
+     - Open. Window 0.514 to 1.156 V at ss_0C (commits 43a23da and baf05d8); the low edge misses and stays listed, while inl at ss_0C_lowcap is met at 0.70%.
    * - R3
      - A low-offset buffer pair loads v3 with 140 to 400 fF of gate-body capacitance and costs up to 17% of gain.
      - Serious
      - Pair body tied to its source, so C_gb is bootstrapped and C_p stays near its 30 fF budget.
      - channel.gain_mohm at ss_0C; offset.offset_pa at tt, 27 and 70 C.
-     - Met. Gain 42.7 MOhm at ss_0C and offset 97.9 pA at 70 C (Section 3).
+     - Met. Gain 42.7 MOhm at ss_0C and offset 89.1 pA at 70 C (Section 3).
    * - R4
      - The MIM's edge term puts C1 at 182 fF at ss_0C; with 40 dB of OTA gain the ss_0C gain is 39.2 MOhm.
      - Serious
@@ -137,7 +137,7 @@ A second reading of the plan against the specification gave four more cases. Eac
 3. Reviews of the first channel and of revisions 2 and 3
 ========================================================
 
-The first transistor channel and two later revisions of the plan were read again, and each finding came with a failing case, most of them checked with DC sweeps or operating points of single devices and of the floating-rail OTA. The table gives the case, the fix taken into the design and the test or run that covers it. Status figures come from the sign-off run that .ci/run made on a clean clone of commit 43a23da (schematic blocks, drawn core extracted) unless a block run is named. The model, the Icarus logic bench and the flow are not built yet, so no finding here leans on them.
+The first transistor channel and two later revisions of the plan were read again, and each finding came with a failing case, most of them checked with DC sweeps or operating points of single devices and of the floating-rail OTA. The table gives the case, the fix taken into the design and the test or run that covers it. Status figures come from the sign-off run that .ci/run made on a clean clone of commit baf05d8 (schematic blocks, drawn core extracted) unless a block run is named. The model, the Icarus logic bench and the flow are not built yet, so no finding here leans on them.
 
 .. list-table::
    :header-rows: 1
@@ -154,43 +154,43 @@ The first transistor channel and two later revisions of the plan were read again
      - Serious
      - Every inverter a copy of one unit (nfet_01v8_lvt 8/0.5 over pfet_01v8 48/0.5) on shared floating rails, one NMOS tail, a sense inverter on vref driving the PMOS tail.
      - ota bench at every corner prints both tails' V_DS, the servo gate's room, the common level and oa - ob; ota_gain with 20 draws at four corners; fault ota_latch.
-     - Met. ota_gain 47.8 to 55.0 dB over 80 draws at four corners on the extracted core. At ss_0C_lowcap the tails keep 0.10 V (NMOS) and 0.11 V (PMOS) and the servo gate 0.48 V from nbot; at ff_70C it stays 0.32 V from ptop in every draw.
+     - Met. ota_gain 48.2 to 55.3 dB over 80 draws at four corners on the extracted core. With vref at 0.64 V the tails keep 0.13 V (NMOS) and 0.075 V (PMOS) at ss_0C_lowcap and the servo gate 0.44 V from nbot; at ff_70C it stays 0.35 V from ptop in every draw.
    * - R14
      - Slow transistors with the low MIM were no corner, though they give the widest swing at the least headroom.
      - Serious
      - Corner ss_0C_lowcap in the locked file.
      - Every row at ss_0C_lowcap.
-     - Met. Every row runs at ss_0C_lowcap: gain 54.07 MOhm, INL 0.70%, read error 6.8%, noise 2.45 pA, reset margin 60.3 degrees.
+     - Met. Every row runs at ss_0C_lowcap: gain 54.06 MOhm, INL 0.72%, read error 6.7%, noise 2.43 pA, reset margin 70.8 degrees.
    * - R15
      - A second stage on the shared rails feeds back into stage 1's common mode.
      - Serious
      - The second stage shares the rails (five units), because its own tails would take transconductance from an inverter below its rails' corner. The diode loads reject the rail movement well above the servo's bandwidth.
-     - steps bench at every corner (full-scale steps in both loop states, a 20 mV step of vref for the servo; own rows reset_settle, reset_level, servo_settle); stability bench.
-     - Met for the rows kept. Steps in reset settle within 1.11 us and the servo within 0.58 us at every corner (own rows reset_settle, reset_level and servo_settle). The servo's loop gain by double injection at its gate is not measured: the gate is one net inside the drawn cell, so no probe can sit in it without an ideal element; the vref step stands in.
+     - steps bench at every corner (full-scale steps in both loop states, a 20 mV step of vref; own rows reset_settle, reset_level, servo_settle); stability bench with a Tian probe in the servo loop (own row pm_servo).
+     - Met. Steps in reset settle within 1.03 us and the servo within 0.24 us at every corner (own rows reset_settle, reset_level, servo_settle). The servo loop, probed by double injection between the sense output sg and the PMOS tail gate sgt (ports the core joins), had 14 to 28 degrees and now has 60.7 to 71.4 degrees with xcsg from sg to nbot (own row pm_servo; note "OTA: the common-mode servo's own loop").
    * - R16
      - The bias lines dominated a noise estimate of 5.1 pA, and a plain RC on vbn slow enough to filter them would fail start-up.
      - Serious
      - vbn filtered by 16 triode devices into 3 pF (corner 3 to 10 kHz), bypassed while rst_n is low; one OTA tail.
      - noise and startup at every corner; bias bench.
-     - Met. noise 2.45 to 2.90 pA (estimate) and startup 37 us at every corner with the filter in place.
+     - Met. noise 2.43 to 2.83 pA (estimate) and startup 37 us at every corner with the filter in place.
    * - R17
      - The buffer's fixed offset of 2.0 and 2.8 mV filled the offset row at 70 C.
      - Serious
      - Output mirror device 5.3% narrower than its diode, which cancels the current error at 0.5 vdd at tt (note "Offset: the buffer's fixed part"). Equal drain voltages cost the input range at ss, 0 C.
      - offset at 27 and 70 C with 30 draws; buffer bench.
-     - Met. offset 67.4 pA at 27 C and 97.9 pA at 70 C (abs(mean) + 3 sigma of 30 draws); the buffer's fixed part is -0.40 and +0.38 mV (buffer bench).
+     - Met. offset 59.8 pA at 27 C and 89.1 pA at 70 C (abs(mean) + 3 sigma of 30 draws).
    * - R18
      - The sign-off run would outgrow a 2-core machine.
      - Serious
-     - Offset deck cut to frames 0 and 1 (40 us) with KLU; .ci/run prints the CPU minutes of each bench and of each whole run.
+     - Offset deck cut to frames 0 and 1 (40 us) with KLU and driven by the sequencer's RTL in d_cosim; the ota bench's slow sweep a transient; .ci/run prints the CPU minutes of each bench and of each whole run.
      - .ci/run output.
-     - Over budget, recorded. signoff run signoff/raktia.toml took 265.6 CPU minutes and 2113 s of wall time on 8 cores (core.toml 0.8 CPU minutes), against 150 CPU minutes and 30 minutes. The 60 offset runs took 132.7 CPU minutes, the 100 ota runs 47.0, the channel 28.1 and the start-up 29.8: the drawn core's extraction has four fingers to a device, and the fine step guide that the sequencer needs under mismatch (R27) is kept.
+     - Met. signoff run signoff/raktia.toml took 96.4 CPU minutes and 917 s of wall time on 8 cores (core.toml 0.7 CPU minutes), faults included; .ci/run took 1065 s. The 60 offset runs took 21.3 CPU minutes with the sequencer as RTL (note "Offset bench: the sequencer as RTL in the offset runs"), the 100 ota runs 8.5 with the slow sweep as a transient (note "OTA bench: the slow sweep as a transient"), the channel 31.7 and the start-up 27.4.
    * - R19
      - Device probes stop working once the OTA is drawn, so a latched draw could pass.
      - Serious
-     - The ota bench reads only nets: the gain's sign and the parting of a slow up and down sweep of its DC loop (50 uV).
+     - The ota bench reads only nets: the gain's sign and the parting of a slow up and down sweep of its DC loop (50 uV), read at equal out - inn.
      - ota_gain on the extracted core at every corner; tests/test_measure_ota.py; fault ota_latch.
-     - Met. The fault ota_latch is caught by spec:ota_gain.
+     - Met. The fault ota_latch is caught by spec:ota_gain (the deck leaves the slow sweep out once a level reads a reversed gain).
    * - R20
      - The OTA's low output end binds at ss_0C_lowcap.
      - Minor
@@ -202,7 +202,7 @@ The first transistor channel and two later revisions of the plan were read again
      - Serious
      - v1 reset to vpre = 0.85 V through a pre TG and a series TG; rst falls at the start of cycle 5.
      - ota bench at vpre and vpre +/- 0.43 V at four corners; inl at ff_70C and ss_0C_lowcap.
-     - Met. At ff_70C v1 stays within 0.43 to 1.23 V up to the second sample, inside the 50 dB window of 0.35 to 1.31 V; INL 0.11% at ff_70C and 0.70% at ss_0C_lowcap. At ff, 1.62 V, 70 C (a crossing) the window ends near 1.21 V and ota_gain_ff_lowvdd reads 37.8 dB, pending.
+     - Met. At ff_70C v1 stays within 0.43 to 1.23 V up to the second sample; INL 0.11% at ff_70C and 0.72% at ss_0C_lowcap. At ff, 1.62 V, 70 C (a crossing) ota_gain_ff_lowvdd reads 45.1 dB with vref at 0.64 V (note "Crossings beyond the four corners", Section 7).
    * - R22
      - A narrow unit loses the servo at ss_0C.
      - Serious
@@ -214,19 +214,19 @@ The first transistor channel and two later revisions of the plan were read again
      - Minor
      - As R18.
      - .ci/run output.
-     - As R18.
+     - Met, as R18.
    * - R24
      - The step from vref to vpre was not settled at the first sample.
      - Serious
      - rst falls at the start of cycle 5 (rtl/phase_sequencer.sv, tests/logic/check_spice.py).
      - channel bench prints v1_settle_mv; steps bench prints ramp_left_mv; offset at 27 and 70 C.
-     - Partly met. v1 is 2.4 to 2.7 mV off its settled ramp at the first sample (channel bench, worst frame), more than the 0.8 mV budget, because the integration loop crosses near 0.45 MHz; the offset row holds at 97.9 pA at 70 C.
+     - Partly met. The step from vref to vpre is 0.21 V with vref at 0.64 V; v1 is 2.1 to 2.4 mV off its settled ramp at the first sample (channel bench, worst frame), more than the 0.8 mV budget, because the integration loop crosses near 0.45 MHz; the offset row holds at 89.1 pA at 70 C.
    * - R25
      - At L = 1 um the wide unit takes the reset loop's margin.
      - Serious
      - Unit at L = 0.5 um; rst TG 1.5/0.5 (5.8 kOhm at ss_0C); Miller capacitor 37 um square with the nulling MOS on the ob side (note "OTA: the nulling MOS opens near 1 V at ss, 0 C").
      - pm_reset and pm_integrate at every corner, on the extracted core; the ota bench prints C_in.
-     - Met. pm_reset 60.3 to 71.5 degrees and pm_integrate 95.2 to 102.3 degrees at the four corners, extracted core; C_in 289 fF at tt (ota bench).
+     - Met. pm_reset 59.2 to 76.1 degrees and pm_integrate 96.1 to 105.4 degrees at the four corners, extracted core; the rst TG has 7.3 kOhm at vref (0.64 V) at ss_0C, its pole 4.0 times the reset loop's crossing.
    * - R26
      - The series TG's limit and the stability bench's integration state sat at vref.
      - Minor
@@ -238,10 +238,10 @@ The first transistor channel and two later revisions of the plan were read again
      - Minor
      - The offset deck keeps the guide at 0.25 ns and 10 ns. A guide at 0.5 ns and 20 ns gave -12.01 pA against -12.23 pA without mismatch, but in the sign-off run of commit 25861e5 it lost a counter bit of the sequencer in 21 of 60 mismatch draws (the draws then convert at 5 to 80 MOhm), and a fine rerun of one such draw counted correctly.
      - .ci/run output.
-     - Kept fine, recorded (see R18).
+     - Closed. The offset deck runs the sequencer's RTL in d_cosim with no step guide: against the fine transistor-level deck it gave -13.26 against -13.30 pA without mismatch and each of the 60 draws within 1.3 pA (note "Offset bench: the sequencer as RTL in the offset runs"); make logic-check checks its edges and levels.
    * - R28
      - The noise estimate scaled coloured spectra as if white.
      - Serious
      - Each spectrum folded at the frame rate. A .noise split by device in the hold state put the buffer output's 13.5 uV/rtHz at 10 Hz on the bias diode (10.9) and the buffer tail (7.7), which reach the held v3 through the bootstrapped pair's capacitance; the bench now counts the buffer's own error (out - v3) as folded and the held node only from its sample to the read (note "Noise: what a held sample sees").
      - tests/test_measure_noise.py (a 1/f and white spectrum that white scaling gets wrong by more than 2); noise at every corner.
-     - Met. noise 2.84 pA at tt, 2.84 at ss_0C, 2.45 at ss_0C_lowcap and 2.90 at ff_70C (estimates), with C_H at 60 fF.
+     - Met. noise 2.58 pA at tt, 2.83 at ss_0C, 2.43 at ss_0C_lowcap and 2.58 at ff_70C (estimates), with C_H at 60 fF.
