@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------------------
 
 CORNER  ?= tt
+INPUT   ?= 5e-9
+FRAMES  ?= 4000
 CONFIG  := signoff/raktia.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 STAMP   := $(VENV)/installed
 RUNS    := build/signoff/raktia.sim
 LOGIC   := build/logic/phase_sequencer.spice
+RTL_SIM := build/logic/bench
 VVP     := build/logic/offset_sequencer.vvp
 LAYOUT  := build/layout/ota.gds
 DRAWN   := build/layout/ota.oriented.spice build/layout/integrator.oriented.spice
@@ -18,7 +21,7 @@ PLOT_PY ?= $(PYTHON_EXE)
 # interpreter comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup sim noise logic logic-check test signoff layout extract model datasheet clean
+.PHONY: all setup sim noise logic logic-check flow test signoff layout extract model datasheet clean
 
 all: logic test
 
@@ -49,6 +52,9 @@ noise: setup
 # ------------------------------------------------------------------------------
 
 logic: $(LOGIC)
+	scripts/logic/run_bench.sh $(RTL_SIM)
+	grep -qx 'failures = 0' $(RTL_SIM)/bench.log
+	grep -qx 'unknown_outputs = 0' $(RTL_SIM)/bench.log
 
 $(LOGIC): rtl/phase_sequencer.sv scripts/logic/synth.tcl scripts/logic/json_to_spice.py
 	mkdir -p build/logic
@@ -64,6 +70,12 @@ $(VVP): rtl/phase_sequencer.sv benches/offset_sequencer.sv
 logic-check: $(STAMP) $(LOGIC) $(VVP)
 	$(PYTHON) tests/logic/check_spice.py
 	$(PYTHON) tests/logic/check_spice.py --cosim
+
+# The stock OpenROAD flow, with slacks and violations of the routed block
+flow:
+	scripts/flow/run.sh build/flow
+	$(PLOT_PY) scripts/plots/layout_png.py build/flow/results/sky130hd/phase_sequencer/base/6_final.gds \
+	  doc/figures/sequencer_layout.png "the stock OpenROAD flow (make flow)" 640
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -89,7 +101,7 @@ layout:
 	rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	! grep -i '^error' build/layout/magic.log
-	$(PLOT_PY) scripts/plots/core_layout.py build/layout/core.gds doc/figures/core_layout.png
+	$(PLOT_PY) scripts/plots/layout_png.py build/layout/core.gds doc/figures/core_layout.png "layout/core.tcl (make layout)"
 
 # The benches simulate Magic's extraction with each MOS's source on its rail
 # (scripts/layout/orient.py).
@@ -103,10 +115,20 @@ extract: layout
 	done
 
 # ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+# The record rides on the model bench's block runs at the corner, which also
+# compare the model with a short transistor channel.
+model: setup
+	$(PYTHON) -m raktia.model check --corner $(CORNER) --input $(INPUT) --frames $(FRAMES)
+	RAKTIA_MODEL_RECORD=$(INPUT),$(FRAMES) signoff sim $(CONFIG) model --corner $(CORNER); \
+	  status=$$?; cat $(RUNS).model/spec/model/$(CORNER)/command.log; exit $$status
+
+# ------------------------------------------------------------------------------
 # Not built yet
 # ------------------------------------------------------------------------------
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -1,0 +1,211 @@
+# ------------------------------------------------------------------------------
+# test_model.py    channel model on parameters with known answers
+# ------------------------------------------------------------------------------
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from conftest import write_raw
+from raktia import blocks, model, raw
+
+C1 = 160e-15
+
+
+def ideal(**changes):
+    # A channel with an OTA of gain 1e6, a lossless sampler and buffer and no
+    # lags: 8 us over 160 fF is 50 MOhm
+    v1 = np.linspace(-1.0, 3.0, 401)
+    values = dict(
+        vdd=1.8, kelvin=300.15, c1=C1, c_in=0.0, c2=2e-12, c_h=60e-15, c_p=20e-15,
+        c_island=2.08e-12, c_hold=80e-15, a_s=1.0, clamp_lag=0.0,
+        hold_lag=(np.array([-0.3, 0.3]), np.array([0.0, 0.0])),
+        clamp_injection=0.0, sample_injection=0.0,
+        ota_out=v1, ota_in=0.64 - (v1 - 0.85) / 1e6, ota_range=(-1.0, 3.0),
+        buffer_in=v1, buffer_out=v1.copy(), buffer_range=(-1.0, 3.0), a_b=1.0,
+        tau=0.3e-6, v1_first=0.85, v1_drift=0.0,
+        ota_noise=0.0, buffer_noise=0.0, held_noise=0.0,
+    )
+    values.update(changes)
+    return blocks.Parameters(**values)
+
+
+# ------------------------------------------------------------------------------
+# Conversion gain
+# ------------------------------------------------------------------------------
+
+def test_ideal_channel_converts_at_window_over_c1():
+    gain, offset = model.model_gain(ideal())
+    assert gain == pytest.approx(50.0, rel=1e-3)
+    assert abs(offset) < 1.0
+
+
+def test_half_c1_doubles_the_gain():
+    gain, _ = model.model_gain(ideal(c1=C1 / 2))
+    assert gain == pytest.approx(100.0, rel=1e-3)
+
+
+def test_positive_current_drives_the_output_down():
+    out, clipped = model.frame(ideal(), np.array([-6e-9, 6e-9]))
+    assert not clipped.any()
+    assert out[0] > 0.9 > out[1]
+
+
+def test_finite_gain_error_follows_beta_a():
+    gain_db = 40.0
+    a = 10 ** (gain_db / 20)
+    v1 = np.linspace(-1.0, 3.0, 401)
+    p = ideal(c_in=4 * C1, ota_in=0.64 - (v1 - 0.85) / a)
+    gain, _ = model.model_gain(p)
+    assert gain == pytest.approx(50.0 / (1 + 1 / (p.beta * a)), rel=1e-3)
+
+
+def test_sampler_and_buffer_scale_the_gain():
+    v1 = np.linspace(-1.0, 3.0, 401)
+    gain, _ = model.model_gain(ideal(a_s=0.95, buffer_out=0.99 * (v1 - 0.9) + 0.9))
+    assert gain == pytest.approx(50.0 * 0.95 * 0.99, rel=1e-3)
+
+
+def test_lags_lengthen_the_window():
+    lag = (np.array([-0.3, 0.3]), np.array([400e-9, 400e-9]))
+    gain, _ = model.model_gain(ideal(hold_lag=lag, clamp_lag=80e-9))
+    assert gain == pytest.approx(50.0 * (1 + 400e-9 / model.WINDOW + 80e-9 / model.WINDOW), rel=1e-3)
+
+
+def test_conversion_is_the_same_in_either_order():
+    currents = np.array([-6.0, 0.0, 6.0])
+    out = 0.9 - 0.048 * currents
+    assert model.conversion(currents, out) == pytest.approx(48.0)
+    assert model.conversion(currents[::-1], out[::-1]) == pytest.approx(48.0)
+
+
+def test_flat_output_fails():
+    with pytest.raises(raw.MeasureError):
+        model.conversion(np.array([-6.0, 0.0, 6.0]), np.full(3, 0.9))
+
+
+# ------------------------------------------------------------------------------
+# Clipping and range
+# ------------------------------------------------------------------------------
+
+def test_buffer_range_clips_and_is_counted():
+    p = ideal(buffer_range=(0.7, 1.1))
+    _, clipped = model.frame(p, np.array([-6e-9, 0.0, 6e-9]))
+    assert list(clipped) == [True, False, True]
+    with pytest.raises(raw.MeasureError):
+        model.model_gain(p)
+
+
+def test_input_range_meets_the_ota_range():
+    low, high = model.input_range(ideal(ota_range=(0.55, 1.15)))
+    # v1 starts 2 us before the first sample and ends at the second, 10 us on
+    assert high == pytest.approx(-low, rel=1e-3)
+    assert high == pytest.approx(0.3 * C1 / (model.WINDOW + 2e-6 - 0.3e-6), rel=2e-2)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def test_band_rms_of_white_noise():
+    sigma = 1e-12
+    reading = np.random.default_rng(3).normal(0.0, sigma, 65536)
+    expected = sigma * np.sqrt(2 * (model.BAND[1] - model.BAND[0]) / model.FRAME_RATE)
+    assert model.band_rms(reading) == pytest.approx(expected, rel=0.05)
+
+
+def test_band_rms_needs_a_bin_in_band():
+    with pytest.raises(raw.MeasureError):
+        model.band_rms(np.zeros(16))
+
+
+def test_sample_kt_c_reaches_the_input():
+    p = ideal(c_hold=40e-15)
+    reading, _, gain = model.record(p, 0.0, 65536)
+    kt = blocks.BOLTZMANN * p.kelvin
+    expected = np.sqrt(kt / p.c_hold + kt / p.c_island) / (gain * 1e6)
+    expected *= np.sqrt(2 * (model.BAND[1] - model.BAND[0]) / model.FRAME_RATE)
+    assert model.band_rms(reading) == pytest.approx(expected, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Requests of make model
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, current, count", [
+    ("nokit", 5e-9, 4000),
+    ("tt", 5e-9, -1),
+    ("tt", 5e-9, 10),
+    ("tt", float("nan"), 4000),
+])
+def test_bad_requests_stop(corner, current, count):
+    with pytest.raises(SystemExit):
+        model.check_request(corner, current, count)
+
+
+def test_good_request_passes():
+    model.check_request("ss_0C", 5e-9, 4000)
+
+
+def test_input_beyond_range_stops():
+    with pytest.raises(raw.MeasureError):
+        model.long_record(ideal(ota_range=(0.55, 1.15)), 20e-9, 100)
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+def test_echoed_value(tmp_path):
+    assert blocks.echoed("c1_ff = 162.5\n", "c1_ff", tmp_path) == 162.5
+
+
+@pytest.mark.parametrize("log", ["", "c1_ff = nan\n", "c1_ff = abc\n", "c1_ff = 1\nc1_ff = 2\n"])
+def test_missing_or_garbled_value_fails(tmp_path, log):
+    with pytest.raises(blocks.RunError):
+        blocks.echoed(log, "c1_ff", tmp_path)
+
+
+def test_hold_capacitor_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cds_sampler in out vclamp clamp sample vdd vss\n"
+                       "xc2 v2 in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47\n"
+                       "xch out vss sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35\n"
+                       ".ends cds_sampler\n")
+    assert blocks.hold_capacitor(netlist) == "xhold top 0 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35"
+
+
+def test_no_hold_capacitor_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt buffer in out vbn vdd vss\n.ends buffer\n")
+    with pytest.raises(blocks.RunError):
+        blocks.hold_capacitor(netlist)
+
+
+def test_ota_sweep_that_is_short_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "simulate", lambda *args: "ota_in_ff = 220\n")
+    out = np.linspace(0.35, 0.45, 11)
+    write_raw(tmp_path / "ota.raw", {"v(v-sweep)": out, "v(out)": out,
+                                     "v(inn)": 0.64 - out / 300, "v(inp)": np.full(11, 0.64)},
+              plot="DC transfer characteristic")
+    with pytest.raises(raw.MeasureError):
+        blocks.ota(tmp_path, "header", "netlist")
+
+
+def test_missing_sampler_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "simulate", lambda *args: "")
+    with pytest.raises(raw.MeasureError):
+        blocks.sampler(tmp_path, "header", "netlist")
+
+
+def test_garbled_sampler_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "simulate", lambda *args: "")
+    (tmp_path / "sampler.raw").write_bytes(b"Title: x\nNo. Variables: 2\ngarbage")
+    with pytest.raises(raw.MeasureError):
+        blocks.sampler(tmp_path, "header", "netlist")
+
+
+def test_parameters_are_complete():
+    names = {field.name for field in dataclasses.fields(blocks.Parameters)}
+    assert {"c1", "c2", "c_h", "c_p", "a_s", "a_b", "ota_noise"} <= names
