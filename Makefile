@@ -21,7 +21,7 @@ PLOT_PY ?= $(PYTHON_EXE)
 # interpreter comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup sim noise logic logic-check flow test signoff layout extract model datasheet clean
+.PHONY: all setup sim noise logic logic-check flow test signoff layout extract model datasheet schematic datasheet-record clean
 
 all: logic test
 
@@ -43,9 +43,11 @@ $(STAMP): requirements.txt
 sim: setup
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
+# The datasheet's noise figure comes from this run
 noise: setup
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 	@cat $(RUNS).noise/spec/noise/$(CORNER)/post.log
+	$(PYTHON) scripts/plots/noise_terms.py $(RUNS).noise/spec/noise/$(CORNER) doc/figures/noise_$(CORNER).png $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Phase sequencer
@@ -125,12 +127,32 @@ model: setup
 	  status=$$?; cat $(RUNS).model/spec/model/$(CORNER)/command.log; exit $$status
 
 # ------------------------------------------------------------------------------
-# Not built yet
+# Datasheet
 # ------------------------------------------------------------------------------
+# make datasheet writes doc/datasheet.md from the recorded run named in
+# doc/runs/current. A new record takes a sign-off run (make signoff), the
+# schematic runs of the benches that hold drawn cells (make schematic) and the
+# noise figure (make noise CORNER=ss_0C) of one commit, then
+#   make datasheet-record NAME=... DESCRIPTION="..." SCHEMATIC_DESCRIPTION="..."
+RECORD    ?= doc/runs/$(shell cat doc/runs/current 2>/dev/null)
+RUN       ?= build/signoff/raktia
+CORE      ?= build/signoff/core
+SCHEMATIC := channel offset startup noise stability steps ota model
 
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+datasheet: $(STAMP)
+	$(PYTHON) scripts/datasheet/build.py $(RECORD) doc/datasheet.md
+
+schematic: setup
+	for bench in $(SCHEMATIC); do \
+	  signoff sim $(CONFIG) $$bench --schematic || exit 1; \
+	done
+
+datasheet-record: $(STAMP)
+	$(PYTHON) scripts/datasheet/record.py --name $(NAME) --run $(RUN) --core $(CORE) \
+	  --description "$(DESCRIPTION)" --schematic-description "$(SCHEMATIC_DESCRIPTION)" \
+	  --schematic $(foreach bench,$(SCHEMATIC),$(RUNS).$(bench))
+	echo $(NAME) > doc/runs/current
+	$(MAKE) datasheet RECORD=doc/runs/$(NAME)
 
 clean:
 	rm -rf build

@@ -64,9 +64,8 @@ def capacitance(folder, name):
     return -1.0 / (2 * np.pi * PROBE_FREQ * impedance.imag)
 
 
-def measure(folder):
-    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    kt = BOLTZMANN * kelvin
+def terms(folder, temp):
+    kt = BOLTZMANN * (temp + 273.15)
 
     # Conversion gain and the sampler and buffer transfer
     v_out, v_one = single_point(folder, "noise_gain.raw", "v(out)", "v(v1)")
@@ -85,8 +84,6 @@ def measure(folder):
     hold_c = capacitance(folder, "noise_hold_c.raw")
     clamp = sampled(kt / clamp_c * buffer_gain**2)
     sample = sampled(kt / hold_c * buffer_gain**2)
-    print(f"C2 + C_H + C_p {clamp_c * 1e15:8.1f} fF, C_H + C_p {hold_c * 1e15:.1f} fF, "
-          f"buffer gain {buffer_gain:.4f}")
 
     # Hold state. The buffer's own error (out - v3) reaches every read as it
     # is. The held node moves only through capacitance (the bootstrapped pair,
@@ -98,16 +95,24 @@ def measure(folder):
     since_sample = 4 * np.sin(np.pi * frequency * HOLD_READ) ** 2
     drift = sampled(float(np.trapezoid(buffer_gain**2 * density**2 * since_sample, frequency)))
 
-    terms = {"OTA after CDS": ota, "kT/C clamp": clamp, "kT/C sample": sample,
-             "buffer": buffer, "held node drift": drift}
-    for name, variance in terms.items():
+    variances = {"OTA after CDS": ota, "kT/C clamp": clamp, "kT/C sample": sample,
+                 "buffer": buffer, "held node drift": drift}
+    total = np.sqrt(sum(variances.values()))
+    return {"terms": variances, "total": total, "gain": gain, "inoise_pa": total / gain * 1e12,
+            "clamp_c": clamp_c, "hold_c": hold_c, "buffer_gain": buffer_gain}
+
+
+def measure(folder):
+    estimate = terms(folder, float(os.environ.get("SIGNOFF_TEMP", "27")))
+    print(f"C2 + C_H + C_p {estimate['clamp_c'] * 1e15:8.1f} fF, C_H + C_p {estimate['hold_c'] * 1e15:.1f} fF, "
+          f"buffer gain {estimate['buffer_gain']:.4f}")
+    for name, variance in estimate["terms"].items():
         print(f"{name:16s} {np.sqrt(variance) * 1e6:8.2f} uV rms in band at out")
-    total = np.sqrt(sum(terms.values()))
-    print(f"total            {total * 1e6:8.2f} uV rms in band at out, gain {gain * 1e-6:.2f} MOhm")
+    print(f"total            {estimate['total'] * 1e6:8.2f} uV rms in band at out, "
+          f"gain {estimate['gain'] * 1e-6:.2f} MOhm")
     print("estimate from .noise and sampled kT/C, folded at the frame rate; "
           "not a periodic noise analysis")
-
-    return {"inoise_pa": total / gain * 1e12}
+    return {"inoise_pa": estimate["inoise_pa"]}
 
 
 def main(argv=None):

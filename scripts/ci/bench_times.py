@@ -6,17 +6,20 @@
 import sys
 from pathlib import Path
 
-# Times are read from the run folders: a run starts when its deck is written and
-# ends with the last file it leaves. Every run is one ngspice thread, so its span
-# is its CPU time as long as the runs do not outnumber the cores. The sign-off
-# report gives only the time of the whole spec check.
+# Times are read from the run folders: a run starts when its deck (or a command
+# bench's command line) is written and ends with the last file it leaves. Every
+# run is one ngspice thread, so its span is its CPU time as long as the runs do
+# not outnumber the cores. The flow runs on two cores, so its span is about half
+# its CPU time. The sign-off report gives only the time of the whole spec check.
+STARTS = ["run.sp", "command.log.cmd"]
 
 
 def run_span(folder):
-    deck = folder / "run.sp"
-    if not deck.is_file():
+    starts = [folder / name for name in STARTS if (folder / name).is_file()]
+    if not starts:
         return None
-    last = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
+    deck = starts[0]
+    last = max(path.stat().st_mtime for path in folder.rglob("*") if path.is_file())
     return deck.stat().st_mtime, last
 
 

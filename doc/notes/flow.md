@@ -50,7 +50,7 @@ The table below gives the figures of `signoff sim signoff/raktia.toml flow` on t
 | hold_slack_ns | 0.793 | 0.191 | 0.1906 | at least 0 |
 | violations | | | 0 | at most 0 |
 
-The worst setup path runs from the flip-flop of rst to its port. The worst hold path is the count[0] flip-flop onto itself at the fast corner. doc/figures/sequencer_layout.png is the flow's final_all image, halved with KLayout's PixelBuffer ($PYTHON_EXE).
+The worst setup path runs from the flip-flop of rst to its port. The worst hold path is the count[0] flip-flop onto itself at the fast corner. `make flow` also draws doc/figures/sequencer_layout.png from the flow's 6_final.gds with scripts/plots/layout_png.py (KLayout in $PYTHON_EXE).
 
 ## 5. Checks not run
 
