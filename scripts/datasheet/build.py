@@ -149,7 +149,9 @@ def logic_table(figures):
 
 
 def core_table(run, core):
-    lines = ["| Cell | Area, um2 |", "|---|---|"]
+    lines = [f"That run ended SIGNOFF {run['core_verdict']}, and its items are DRC (Magic and the kit's "
+             f"KLayout deck), LVS and extraction of both cells, and one row of the stability bench on them.", "",
+             "| Cell | Area, um2 |", "|---|---|"]
     for cell, area in run.get("areas", {}).items():
         lines.append(f"| {cell} | {area:.0f} |")
     lines += ["", "The drawn cells' own reset-loop margin (signoff/core.toml, extracted) is "
