@@ -32,6 +32,11 @@ def middle_gain(record):
     return -(v_out[high] - v_out[low]) / (v_in[high] - v_in[low])
 
 
+def ahead(shift):
+    """Mask of the points whose shift rises above every point before them."""
+    return np.concatenate(([True], shift[1:] > np.maximum.accumulate(shift)[:-1]))
+
+
 def branches(record):
     """The up and down branches of the slow sweep, resampled on one grid of shift.
 
@@ -39,7 +44,8 @@ def branches(record):
     the ramp through its 1 GOhm and 1 pF, but each point still lies on the
     OTA's DC curve where it meets the line out = inn + shift with shift taken
     as out - inn, as in a DC sweep at that shift. Each branch is cut at the top
-    and kept where that shift rises strictly; both must span SPAN.
+    and kept where that shift rises above all before it, so that a point after
+    a backward step is dropped; both must span SPAN.
     """
     v_out = record.real("v(out)")
     v_inn = record.real("v(inn)")
@@ -52,7 +58,7 @@ def branches(record):
     falling = (shift[turn:][::-1], v_out[turn:][::-1], v_inn[turn:][::-1])
     kept = []
     for s, o, i in (rising, falling):
-        keep = np.concatenate(([True], np.diff(s) > 0))
+        keep = ahead(s)
         kept.append((s[keep], o[keep], i[keep]))
     low = max(s[0] for s, _, _ in kept)
     high = min(s[-1] for s, _, _ in kept)

@@ -108,3 +108,9 @@ def test_lag_of_the_loop_reads_no_parting(records, tmp_path, capsys):
     assert status == 0
     assert result["parting_mv"] < 0.2 * ota.PARTING_LIMIT * 1e3
     assert result["dc_gain_db"] > 40
+
+
+def test_points_behind_a_backward_step_are_dropped():
+    shift = np.array([0.0, 1.0, 2.0, 1.5, 1.8, 2.5, 2.4, 3.0])
+    assert list(ota.ahead(shift)) == [True, True, True, False, False, True, False, True]
+    assert np.all(np.diff(shift[ota.ahead(shift)]) > 0)
