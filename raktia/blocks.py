@@ -10,15 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from raktia import noise, raw
+from raktia import frames, noise, raw
 
 ROOT  = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches/model"
 CELLS = ROOT / "cells"
-
-BOLTZMANN = 1.380649e-23
-CDS_GAP   = 8e-6
-HOLD_READ = 6.5e-6
 
 # Times of the sampler deck (benches/model/sampler.sp)
 C2_STEP      = (0.45e-6, 1.95e-6, 0.1)
@@ -34,10 +30,10 @@ LAG_SECOND   = 11e-6
 LAG_READ     = 15.5e-6
 SETTLED      = 0.1e-6
 
-# Times of the core deck (benches/model/core.sp)
-RST_FALL     = 5e-6
-FIRST_SAMPLE = 7e-6
-SECOND_SAMPLE = 15e-6
+# Times of the core deck (benches/model/core.sp), a frame from time 0
+RST_FALL      = frames.RST_CYCLE * frames.CYCLE
+FIRST_SAMPLE  = frames.CLAMP_CYCLE * frames.CYCLE
+SECOND_SAMPLE = frames.HOLD_CYCLE * frames.CYCLE
 
 # Wire load estimates of cells/front.spice, hung on the nets that stand for
 # them in each deck
@@ -323,20 +319,12 @@ def core(folder, header, netlist):
 
 
 def noise_terms(folder, header, netlist):
+    # Variance a sample of each continuous term at its own node, over the
+    # whole .noise range, which the model draws afresh every frame
     simulate("noise", folder, header, netlist)
-
-    # OTA noise at v1 through the CDS difference of two samples
-    frequency, density = noise.spectrum(folder, "noise_integrate.raw")
-    cds = 4 * np.sin(np.pi * frequency * CDS_GAP) ** 2
-    ota_noise = float(np.trapezoid(density**2 * cds, frequency))
-
-    # Buffer's own error on 2 pF, and the held node between sample and read
-    frequency, density = noise.spectrum(folder, "noise_buffer.raw")
-    buffer_noise = float(np.trapezoid(density**2, frequency))
-    frequency, density = noise.spectrum(folder, "noise_held.raw")
-    since_sample = 4 * np.sin(np.pi * frequency * HOLD_READ) ** 2
-    held_noise = float(np.trapezoid(density**2 * since_sample, frequency))
-    return ota_noise, buffer_noise, held_noise
+    densities = noise.spectra(folder)
+    return tuple(float(np.trapezoid(power, frequency))
+                 for frequency, power in (densities[name] for name in ("ota", "buffer", "held")))
 
 
 def measure(folder, header, netlist, vdd, temp):

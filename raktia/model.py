@@ -10,19 +10,19 @@ from pathlib import Path
 
 import numpy as np
 
-from raktia import blocks, frames, raw
+from raktia import blocks, channel, frames, noise, raw
 
 # ------------------------------------------------------------------------------
 # Frame timing
 # ------------------------------------------------------------------------------
 CYCLE         = frames.CYCLE
 FRAME_RATE    = 1 / (frames.FRAME_CYCLES * CYCLE)
-RST_FALL      = 5 * CYCLE
-FIRST_SAMPLE  = 7 * CYCLE
-SECOND_SAMPLE = 15 * CYCLE
+RST_FALL      = frames.RST_CYCLE * CYCLE
+FIRST_SAMPLE  = frames.CLAMP_CYCLE * CYCLE
+SECOND_SAMPLE = frames.HOLD_CYCLE * CYCLE
 WINDOW        = SECOND_SAMPLE - FIRST_SAMPLE
 
-BAND          = (1.0, 1e3)
+BAND          = noise.BAND
 SEED          = 1
 NOISE_FRAMES  = 65536
 TEST_NA       = np.array([-6.0, 0.0, 6.0])
@@ -98,7 +98,7 @@ def noise_draws(p, count, seed=SEED):
     # the island and of the sample on the hold node, the held node's drift to
     # the read and the buffer's own noise on 2 pF. Each is drawn afresh every
     # frame.
-    kt = blocks.BOLTZMANN * p.kelvin
+    kt = noise.BOLTZMANN * p.kelvin
     variances = {
         "ota":    p.ota_noise,
         "clamp":  kt / p.c_island,
@@ -115,23 +115,16 @@ def noise_draws(p, count, seed=SEED):
 # Figures
 # ------------------------------------------------------------------------------
 
-def conversion(currents_na, out):
-    slope, _ = np.polyfit(currents_na, out, 1)
-    if slope == 0:
-        raise raw.MeasureError("the output does not move with the input current")
-    return -slope * 1e3
-
-
 def model_gain(p, show=False):
+    # Conversion gain and offset as the channel bench takes them
     out, clipped = frame(p, TEST_NA * 1e-9)
     if np.any(clipped):
         raise raw.MeasureError("the model clips inside -6 to +6 nA")
     if show:
         for current, value in zip(TEST_NA, out):
             print(f"  model       {current:+5.1f} nA  out {value:.5f} V")
-    gain = conversion(TEST_NA, out)
-    offset = (p.vclamp - out[1]) / gain * 1e6
-    return gain, offset
+    result = channel.figures(TEST_NA, out, np.full(TEST_NA.size, p.vclamp))
+    return result["gain_mohm"], result["offset_pa"]
 
 
 def band_rms(reading):
@@ -231,11 +224,11 @@ def transistor_gain(folder, header, netlist):
     last = CHANNEL_FRAMES[-1]
     time = data.time(CHANNEL_TIMING.read_time(last), f"the read of frame {last}")
     out = raw.sample(time, data.real("v(out)"), [CHANNEL_TIMING.read_time(f) for f in CHANNEL_FRAMES])
-    clamp = raw.sample(time, data.real("v(vclamp)"), CHANNEL_TIMING.clamp_time(1))
+    clamp = raw.sample(time, data.real("v(vclamp)"), [CHANNEL_TIMING.clamp_time(f) for f in CHANNEL_FRAMES])
     for current, value in zip(TEST_NA, out):
         print(f"  transistors {current:+5.1f} nA  out {value:.5f} V")
-    gain = conversion(TEST_NA, out)
-    return gain, (clamp - out[1]) / gain * 1e6
+    result = channel.figures(TEST_NA, out, clamp)
+    return result["gain_mohm"], result["offset_pa"]
 
 
 def bench(folder, request=None):

@@ -64,6 +64,24 @@ def capacitance(folder, name):
     return -1.0 / (2 * np.pi * PROBE_FREQ * impedance.imag)
 
 
+def spectra(folder):
+    """Noise power densities of the continuous terms, each at its own node.
+
+    The OTA's at v1 is weighted by the CDS difference of two samples WINDOW
+    apart. In the hold state the buffer's own error (out - v3) reaches every
+    read as it is, and the held node moves only through capacitance (the
+    bootstrapped pair, the open TG), so a read differs from its sample by what
+    v3 gathers from the sample edge to the read.
+    """
+    frequency, density = spectrum(folder, "noise_integrate.raw")
+    ota = (frequency, density**2 * 4 * np.sin(np.pi * frequency * WINDOW) ** 2)
+    buffer = spectrum(folder, "noise_buffer.raw")
+    buffer = (buffer[0], buffer[1] ** 2)
+    frequency, density = spectrum(folder, "noise_held.raw")
+    held = (frequency, density**2 * 4 * np.sin(np.pi * frequency * HOLD_READ) ** 2)
+    return {"ota": ota, "buffer": buffer, "held": held}
+
+
 def terms(folder, temp):
     kt = BOLTZMANN * (temp + 273.15)
 
@@ -72,10 +90,10 @@ def terms(folder, temp):
     gain = WINDOW * 2 * np.pi * GAIN_FREQ * abs(v_out)
     transfer = abs(v_out / v_one)
 
-    # OTA noise at v1 through the CDS difference of two samples WINDOW apart
-    frequency, density = spectrum(folder, "noise_integrate.raw")
-    cds = 4 * np.sin(np.pi * frequency * WINDOW) ** 2
-    ota = folded(frequency, transfer**2 * density**2 * cds)
+    # OTA noise at v1 through CDS, then the sampler and buffer
+    densities = spectra(folder)
+    frequency, power = densities["ota"]
+    ota = folded(frequency, transfer**2 * power)
 
     # Sampled kT/C at the clamp and sample edges, through the buffer
     held, buffered = single_point(folder, "noise_hold_c.raw", "v(v3)", "v(out)")
@@ -85,15 +103,10 @@ def terms(folder, temp):
     clamp = sampled(kt / clamp_c * buffer_gain**2)
     sample = sampled(kt / hold_c * buffer_gain**2)
 
-    # Hold state. The buffer's own error (out - v3) reaches every read as it
-    # is. The held node moves only through capacitance (the bootstrapped pair,
-    # the open TG), so a read differs from its sample by what v3 gathers from
-    # the sample edge to the read.
-    frequency, density = spectrum(folder, "noise_buffer.raw")
-    buffer = folded(frequency, density**2)
-    frequency, density = spectrum(folder, "noise_held.raw")
-    since_sample = 4 * np.sin(np.pi * frequency * HOLD_READ) ** 2
-    drift = sampled(float(np.trapezoid(buffer_gain**2 * density**2 * since_sample, frequency)))
+    # Hold state
+    buffer = folded(*densities["buffer"])
+    frequency, power = densities["held"]
+    drift = sampled(float(np.trapezoid(buffer_gain**2 * power, frequency)))
 
     variances = {"OTA after CDS": ota, "kT/C clamp": clamp, "kT/C sample": sample,
                  "buffer": buffer, "held node drift": drift}

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import write_raw
-from raktia import blocks, model, raw
+from raktia import blocks, model, noise, raw
 
 C1 = 160e-15
 
@@ -73,16 +73,10 @@ def test_lags_lengthen_the_window():
     assert gain == pytest.approx(50.0 * (1 + 400e-9 / model.WINDOW + 80e-9 / model.WINDOW), rel=1e-3)
 
 
-def test_conversion_is_the_same_in_either_order():
-    currents = np.array([-6.0, 0.0, 6.0])
-    out = 0.9 - 0.048 * currents
-    assert model.conversion(currents, out) == pytest.approx(48.0)
-    assert model.conversion(currents[::-1], out[::-1]) == pytest.approx(48.0)
-
-
 def test_flat_output_fails():
+    v1 = np.linspace(-1.0, 3.0, 401)
     with pytest.raises(raw.MeasureError):
-        model.conversion(np.array([-6.0, 0.0, 6.0]), np.full(3, 0.9))
+        model.model_gain(ideal(buffer_out=np.full(v1.size, 0.9)))
 
 
 # ------------------------------------------------------------------------------
@@ -123,7 +117,7 @@ def test_band_rms_needs_a_bin_in_band():
 def test_sample_kt_c_reaches_the_input():
     p = ideal(c_hold=40e-15)
     reading, _, gain = model.record(p, 0.0, 65536)
-    kt = blocks.BOLTZMANN * p.kelvin
+    kt = noise.BOLTZMANN * p.kelvin
     expected = np.sqrt(kt / p.c_hold + kt / p.c_island) / (gain * 1e6)
     expected *= np.sqrt(2 * (model.BAND[1] - model.BAND[0]) / model.FRAME_RATE)
     assert model.band_rms(reading) == pytest.approx(expected, rel=0.05)
