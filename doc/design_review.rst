@@ -74,7 +74,7 @@ Before design work the plan was read against the specification and the locked ro
      - Serious
      - Every capacitor of the model measured as charge over voltage at the same corner.
      - model.gain_error_pct at every corner (row model_gain); benches/model runs C1, C2, C_H and C_p as charge over voltage at the corner.
-     - Met. In the sign-off run that .ci/run made on a clean clone of commit 9388908 (doc/runs/9388908) the model reads 0.26% from the transistors at ss_0C, 0.11% at ff_70C and 1.39% at ss_0C_lowcap, the worst corner. A first cut missed by 4.3% at tt because the second sample lands late on C_H (note "Model: the second sample lands late on C_H").
+     - Met. In the sign-off run that .ci/run made on a clean clone of commit 9388908 (doc/runs/9388908, extracted core) the model reads 0.26% from the transistors at ss_0C, 0.11% at ff_70C and 1.39% at ss_0C_lowcap, the worst corner. A first cut missed by 4.3% at tt because the second sample lands late on C_H (note "Model: the second sample lands late on C_H").
    * - R10
      - With the Miller capacitor that the reset loop needs, the OTA term is 330 to 460 uV per sample, not 150 uV.
      - Minor
@@ -86,7 +86,7 @@ Before design work the plan was read against the specification and the locked ro
      - Minor
      - The model carries both lags.
      - model.gain_error_pct at ss_0C; the model bench prints the loop's time constant, the clamp lag and the hold lag of each corner.
-     - Met with R9. At ss_0C the clamp lag is 122 ns (1.5% of the window) and the loop's time constant 0.45 us, and the step after rst leaves 1.8 mV of drift of v1 between the samples, which the model carries as offset.
+     - Met with R9. In the same run (model bench, block runs of the extracted core) at ss_0C the clamp lag is 122 ns (1.5% of the window) and the loop's time constant 0.45 us, and the step after rst leaves 1.8 mV of drift of v1 between the samples, which the model carries as offset.
    * - R12
      - The CI time was underestimated by about a factor of two.
      - Minor
