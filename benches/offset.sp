@@ -42,7 +42,7 @@ cadc out 0 2p
 * offset within 1.3 pA in every draw (note "Offset bench: the sequencer as RTL in the offset runs").
 aclkin  [clk rst_n] [dclk drst_n] tologic
 .model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
-aseq    [dclk drst_n] [~drst ~dclamp dsample dvalid] sequencer
+aseq    [dclk drst_n] [~drst dclamp dsample dvalid] sequencer
 .model sequencer d_cosim simulation="ivlng" delay=0.35n
 + sim_args=["$ROOT/build/logic/offset_sequencer.vvp"]
 aphase  [drst dclamp dsample dvalid] [rst clamp sample valid] tophase

@@ -5,9 +5,9 @@
 // (d_cosim). Two differences between that and the synthesised flip-flops are
 // taken up here, in the bench and not in the product:
 // - d_cosim starts every output at 0 in the operating point, where the
-//   flip-flops of rst and clamp are set by rst_n. rst and clamp leave here
-//   inverted, and the deck inverts them back (~ on the port), so that both
-//   are high in the operating point as in the circuit.
+//   flip-flop of rst is set by rst_n. rst leaves here inverted, and the deck
+//   inverts it back (~ on the port), so that it is high in the operating
+//   point as in the circuit.
 // - An asynchronous reset that is low from time 0 has no falling edge in
 //   Verilog, so the sequencer's rst_n also sees a falling edge at time 0.
 
@@ -17,13 +17,12 @@ module offset_sequencer (
   input  logic clk,
   input  logic rst_n,
   output logic rst_b,
-  output logic clamp_b,
+  output logic clamp,
   output logic sample,
   output logic valid
 );
 
   logic rst;
-  logic clamp;
   logic start = 1'b1;
 
   initial start = 1'b0;
@@ -37,7 +36,6 @@ module offset_sequencer (
     .valid  (valid)
   );
 
-  assign rst_b   = ~rst;
-  assign clamp_b = ~clamp;
+  assign rst_b = ~rst;
 
 endmodule

@@ -18,10 +18,10 @@ vclsrc  vcs    0      {0.5*vdd}
 rclamp  vcs    vclamp 10k
 
 * Phases of two frames, as the sequencer gives them: rst until 5 us, clamp
-* until 7 us, sample from 6 to 15 us, and the same 16 us later.
+* from 5 to 7 us, sample from 6 to 15 us, and the same 16 us later.
 vrsts   rsts   0      pwl(0 {vdd} 5u {vdd} 5.005u 0 16u 0 16.005u {vdd} 21u {vdd} 21.005u 0 32u 0 32.005u {vdd})
 rrst    rsts   rst    1k
-vclps   clps   0      pwl(0 {vdd} 7u {vdd} 7.005u 0 16u 0 16.005u {vdd} 23u {vdd} 23.005u 0 32u 0 32.005u {vdd})
+vclps   clps   0      pwl(0 0 5u 0 5.005u {vdd} 7u {vdd} 7.005u 0 21u 0 21.005u {vdd} 23u {vdd} 23.005u 0)
 rclp    clps   clamp  1k
 vsmps   smps   0      pwl(0 0 6u 0 6.005u {vdd} 15u {vdd} 15.005u 0 22u 0 22.005u {vdd} 31u {vdd} 31.005u 0)
 rsmp    smps   sample 1k

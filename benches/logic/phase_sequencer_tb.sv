@@ -14,12 +14,12 @@ module phase_sequencer_tb;
 
   // Levels per frame cycle, cycle 0 on the left
   localparam logic [0:15] RST_LEVELS    = 16'b1111_1000_0000_0000;
-  localparam logic [0:15] CLAMP_LEVELS  = 16'b1111_1110_0000_0000;
+  localparam logic [0:15] CLAMP_LEVELS  = 16'b0000_0110_0000_0000;
   localparam logic [0:15] SAMPLE_LEVELS = 16'b0000_0011_1111_1110;
   localparam logic [0:15] VALID_LEVELS  = 16'b1111_1000_0000_0000;
 
   // rst, clamp, sample and valid while rst_n is low
-  localparam logic [3:0]  RESET_LEVELS  = 4'b1100;
+  localparam logic [3:0]  RESET_LEVELS  = 4'b1000;
 
   logic clk = 1'b0;
   logic rst_n;

@@ -14,7 +14,7 @@ rrst     rstn_src  rst_n   1k
 * Device under test, with the bridges of the offset bench
 aclkin  [clk rst_n] [dclk drst_n] tologic
 .model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
-aseq    [dclk drst_n] [~drst ~dclamp dsample dvalid] sequencer
+aseq    [dclk drst_n] [~drst dclamp dsample dvalid] sequencer
 .model sequencer d_cosim simulation="ivlng" delay=0.35n sim_args=["@VVP@"]
 aphase  [drst dclamp dsample dvalid] [rst clamp sample valid] tophase
 .model tophase dac_bridge out_low=0 out_high={vdd} t_rise=0.25n t_fall=0.25n
