@@ -7,7 +7,9 @@ raktia noise: phase-by-phase .noise with the sampled kT/C terms, an estimate
 * ------------------------------------------------------------------------------
 * Force
 * ------------------------------------------------------------------------------
-* Bench resistors are noiseless, so the figure is the channel's own.
+* Bench resistors are noiseless, so the figure is the channel's own. Each phase
+* source holds its .noise state as its DC value and two frames of the sequence
+* for the gain transient, with +6 nA in frame 0 and -6 nA in frame 1.
 vdd     vdd    0      {vdd}
 ibias   vdd    ibias  1u
 vrefsrc vrs    0      0.64
@@ -19,18 +21,21 @@ rclamp  vcs    vclamp 10k noisy=0
 vsol    sol    0      0.64
 rsol    sol    el     100k noisy=0
 cdl     el     inn    0.5p
-ifar    el     inn    dc 0 ac 0
+ifar    el     inn    dc 0 ac 0 pwl(0 6n 15.5u 6n 15.505u -6n)
 iprobe  0      v3     dc 0 ac 0
-vrst    rst    0      0
-vclamp  clamp  0      0
-vsample sample 0      {vdd}
+vrsts   rsts   0      dc 0      pwl(0 {vdd} 5u {vdd} 5.005u 0 16u 0 16.005u {vdd} 21u {vdd} 21.005u 0 32u 0 32.005u {vdd})
+rrst    rsts   rst    1k noisy=0
+vclamps clamps 0      dc 0      pwl(0 0 5u 0 5.005u {vdd} 7u {vdd} 7.005u 0 21u 0 21.005u {vdd} 23u {vdd} 23.005u 0)
+rclp    clamps clamp  1k noisy=0
+vsamps  samps  0      dc {vdd}  pwl(0 0 6u 0 6.005u {vdd} 15u {vdd} 15.005u 0 22u 0 22.005u {vdd} 31u {vdd} 31.005u 0)
+rsmp    samps  sample 1k noisy=0
 
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
 * Blocks as in the channel, with v3 at the top so that its capacitance can be
 * probed. 1 GOhm from inn to v1 (noiseless) gives the integration state a DC
-* operating point with v1 at vpre.
+* operating point with v1 at vpre, and is lifted for the transient.
 xbias ibias vdd vbn vdd 0 bias_tree
 xcore inn inp v1 rst vpre vbn vdd 0 core
 vhold v1 hold 0.21
@@ -40,19 +45,33 @@ xbuf  v3 out vbn vdd 0 buffer
 cadc  out 0 2p
 
 * ------------------------------------------------------------------------------
+* Read error in hold
+* ------------------------------------------------------------------------------
+* A read is out in cycle 5 of the next frame, 6.5 us after the sample edge, so
+* its error is out(t) - a_b v3(t - 6.5 us). The lossless line delays a copy of
+* v3 by that much for .noise, and the controlled source loads nothing. Its gain
+* is set to 2 a_b below, because the matched line halves what it carries.
+ehold    dl_in  0 v3   0 0
+rline_in dl_in  dl_a   1k noisy=0
+tline    dl_a   0 dl_b 0 z0=1k td=6.5u
+rline    dl_b   0      1k noisy=0
+
+* ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
 op
+let supply = v(vdd)
+set supply_level = $&supply
 
-* integration: OTA noise at v1, and the conversion gain at 10 kHz
+* integration: OTA noise at v1, and the AC gain at 10 kHz for comparison
 noise v(v1) ifar dec 40 1 1g
 setplot previous
 write noise_integrate.raw onoise_spectrum
 alter ifar ac = 1
 ac lin 1 10k 10k
-write noise_gain.raw v(out) v(v1)
+write noise_gain_ac.raw v(out) v(v1)
 alter ifar ac = 0
 
 * just after the first sample: clamp open, sample closed, probe C2 + C_H + C_p
@@ -60,20 +79,37 @@ alter iprobe ac = 1
 ac lin 1 100k 100k
 write noise_clamp_c.raw v(v3)
 
-* hold: sample open, probe C_H + C_p; then the buffer's own error (out - v3)
-* on 2 pF, and the held node itself
+* hold: sample open, probe C_H + C_p and the buffer's gain a_b
 alter iprobe ac = 0
-alter vsample dc = 0
+alter vsamps dc = 0
 op
 alter iprobe ac = 1
 ac lin 1 100k 100k
 write noise_hold_c.raw v(v3) v(out)
+let follow = 2 * mag(v(out) / v(v3))
 alter iprobe ac = 0
-noise v(out,v3) ifar dec 40 1 1g
+alter ehold gain = $&follow
+
+* hold: the read error, on a grid fine enough for the delay's ripple where
+* the spectrum holds most of its power
+op
+noise v(out, dl_b) ifar dec 40 1 100k
 setplot previous
-write noise_buffer.raw onoise_spectrum
-noise v(v3) ifar dec 40 1 1g
+write noise_hold_low.raw onoise_spectrum
+noise v(out, dl_b) ifar lin 1991 100k 20meg
 setplot previous
-write noise_held.raw onoise_spectrum
+write noise_hold_mid.raw onoise_spectrum
+noise v(out, dl_b) ifar dec 40 20meg 1g
+setplot previous
+write noise_hold_high.raw onoise_spectrum
+
+* gain: two frames at +6 and -6 nA, read in cycle 5 of the frames after them
+alter ehold gain = 0
+alter rdc = 1e15
+alter vrsts dc = $supply_level
+alter vsamps dc = 0
+option method=gear
+tran 5n 38u 0 5n
+write noise_gain.raw v(out)
 .endc
 .end

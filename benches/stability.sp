@@ -6,6 +6,8 @@ raktia stability: loop gain of the reset and integration loops by double injecti
 * ------------------------------------------------------------------------------
 * Force
 * ------------------------------------------------------------------------------
+* vclamp comes through 100 Ohm, because an array shares it and every channel
+* then sees it stiff.
 vdd     vdd  0     {vdd}
 ibias   vdd  ibias 1u
 vrefsrc vrs  0     0.64
@@ -13,12 +15,12 @@ rref    vrs  inp   10k
 vpsrc   vps  0     0.85
 rpre    vps  vpre  10k
 vclsrc  vcs  0     {0.5*vdd}
-rclamp  vcs  vclamp 10k
+rclamp  vcs  vclamp 100
 vsol    sol  0     0.64
 rsol    sol  el    100k
 cdl     el   x     0.5p
 vrst    rst    0   {vdd}
-vclamp  clamp  0   {vdd}
+vclamp  clamp  0   0
 vsample sample 0   0
 
 * ------------------------------------------------------------------------------
@@ -52,7 +54,7 @@ itians 0  sx dc 0 ac 0
 .control
 set num_threads=1
 
-* reset state, rst and clamp closed
+* reset state, rst closed and clamp open
 op
 let supply = v(vdd)
 set supply_level = $&supply
@@ -76,11 +78,24 @@ ac dec 20 10 1g
 write stability_servo_i.raw v(sx) i(vtians)
 alter itians ac = 0
 
-* integration state, rst and clamp open, sample closed
+* integration in cycle 6, rst open, clamp and sample closed: C2 on vclamp
 alter vrst dc = 0
-alter vclamp dc = 0
+alter vclamp dc = $supply_level
 alter vsample dc = $supply_level
 alter vhold dc = 0.21
+op
+alter vtian ac = 1
+alter itian ac = 0
+ac dec 20 10 1g
+write stability_settle_v.raw v(x) i(vtian)
+alter vtian ac = 0
+alter itian ac = 1
+ac dec 20 10 1g
+write stability_settle_i.raw v(x) i(vtian)
+alter itian ac = 0
+
+* integration state, rst and clamp open, sample closed
+alter vclamp dc = 0
 op
 alter vtian ac = 1
 alter itian ac = 0

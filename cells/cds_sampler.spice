@@ -10,16 +10,16 @@
 * ------------------------------------------------------------------------------
 * The bottom plate (c1, met3) of C2 is on in, where the OTA output absorbs its
 * substrate capacitance. C_H has its bottom plate on vss.
-xc2 v2  in  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47  $ 2.00 pF at nominal MIM density
-xch out vss sky130_fd_pr__cap_mim_m3_1 w=5.35  l=5.35   $ 60 fF at nominal MIM density, for the held node noise
+xc2 v2  in  sky130_fd_pr__cap_mim_m3_1 w=46.7  l=46.7   $ 4.39 pF, 19 times C_H + C_p, so a_s stays near 0.949
+xch out vss sky130_fd_pr__cap_mim_m3_1 w=10    l=10     $ 205 fF, large against the buffer pair's gate-to-tail coupling
 
 * ------------------------------------------------------------------------------
 * Clamp switch
 * ------------------------------------------------------------------------------
 * At 1.62 V only the NMOS conducts at vclamp, so it carries the width. The switch
-* is 9 kOhm at vclamp and 130 kOhm at worst (0.88 V) at ss, 0 C.
-xcn      v2       clamp    vclamp vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ a 0.34 V kick on v2 settles to 0.1% in 0.73 us at ss, 0 C
-xcp      v2       clamp_b  vclamp vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ conducts above 1 V at ss, kept small for v2 load
+* is 4.5 kOhm at vclamp and 65 kOhm at worst (0.88 V) at ss, 0 C.
+xcn      v2       clamp    vclamp vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ twice the width for twice C2, same settling
+xcp      v2       clamp_b  vclamp vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ conducts above 1 V at ss
 
 * ------------------------------------------------------------------------------
 * Sample switch
@@ -31,10 +31,10 @@ xsp      v2       sample_b out    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 * ------------------------------------------------------------------------------
 * Half-size dummies
 * ------------------------------------------------------------------------------
-xdcn_c   vclamp   clamp_b  vclamp vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half of xcn
-xdcp_c   vclamp   clamp    vclamp vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half of xcp
-xdcn_v2  v2       clamp_b  v2     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half of xcn
-xdcp_v2  v2       clamp    v2     vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half of xcp
+xdcn_c   vclamp   clamp_b  vclamp vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ half of xcn
+xdcp_c   vclamp   clamp    vclamp vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ half of xcp
+xdcn_v2  v2       clamp_b  v2     vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ half of xcn
+xdcp_v2  v2       clamp    v2     vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ half of xcp
 xdsn_v2  v2       sample_b v2     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of xsn
 xdsp_v2  v2       sample   v2     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of xsp
 xdsn_out out      sample_b out    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of xsn

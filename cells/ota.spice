@@ -30,7 +30,7 @@ xtn    nbot  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=40    l=2    ad=11.
 xtp    ptop  sgt   vdd   vdd  sky130_fd_pr__pfet_01v8      w=200   l=1    ad=58     as=58     pd=400.6  ps=400.6  $ wide, so sg sits well inside the rails
 xns    sg    inp   nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit, sense
 xps    sg    inp   ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit, sense
-xcsg   sg    nbot  sky130_fd_pr__cap_mim_m3_1 w=55 l=16                                             $ about 1.7 pF across the PMOS tail loop: splits its poles, 66 deg at tt
+xcsg   sg    nbot  sky130_fd_pr__cap_mim_m3_1 w=55 l=20                                             $ about 1.7 pF across the PMOS tail loop: splits its poles, 66 deg at tt
 
 * ------------------------------------------------------------------------------
 * Stage 1 input inverters, three units a side
@@ -98,6 +98,6 @@ xp25   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.
 * The nulling MOS sits on the ob side, where the DC level stays at vref, so
 * its resistance holds over the output range. On the out side it would open
 * near 1 V at ss, 0 C.
-xrz    ob    vdd   mz    vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ about 18 kOhm at tt, zero into the LHP
+xrz    ob    vdd   mz    vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=3    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ about 9 kOhm at tt, just above 1/gm of stage 2
 xcc    mz    out   sky130_fd_pr__cap_mim_m3_1 w=37 l=37                                             $ about 2.8 pF, bottom plate on the driven out
 .ends ota

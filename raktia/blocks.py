@@ -174,8 +174,7 @@ class Parameters:
     v1_first: float
     v1_drift: float
     ota_noise: float
-    buffer_noise: float
-    held_noise: float
+    hold_noise: float
 
     @property
     def vclamp(self):
@@ -324,7 +323,7 @@ def noise_terms(folder, header, netlist):
     simulate("noise", folder, header, netlist)
     densities = noise.spectra(folder)
     return tuple(float(np.trapezoid(power, frequency))
-                 for frequency, power in (densities[name] for name in ("ota", "buffer", "held")))
+                 for frequency, power in (densities[name] for name in ("ota", "hold")))
 
 
 def measure(folder, header, netlist, vdd, temp):
@@ -336,7 +335,7 @@ def measure(folder, header, netlist, vdd, temp):
         sampler(folder, header, netlist)
     c_h = hold(folder, header, netlist)
     tau, v1_first, v1_drift = core(folder, header, netlist)
-    ota_noise, buffer_noise, held_noise = noise_terms(folder, header, netlist)
+    ota_noise, hold_noise = noise_terms(folder, header, netlist)
 
     return Parameters(
         vdd=vdd, kelvin=temp + 273.15,
@@ -346,7 +345,7 @@ def measure(folder, header, netlist, vdd, temp):
         ota_out=ota_out, ota_in=ota_in, ota_range=ota_range,
         buffer_in=buffer_in, buffer_out=buffer_out, buffer_range=buffer_range, a_b=a_b,
         tau=tau, v1_first=v1_first, v1_drift=v1_drift,
-        ota_noise=ota_noise, buffer_noise=buffer_noise, held_noise=held_noise,
+        ota_noise=ota_noise, hold_noise=hold_noise,
     )
 
 

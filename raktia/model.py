@@ -81,30 +81,29 @@ def frame(p, current, noise=None):
                 + noise.get("clamp", 0.0))
 
     # Second sample onto C_H, taken hold_lag late as the buffer's input charge
-    # settles onto it, and the hold until the read
+    # settles onto it
     hold_lag = np.interp(p.a_s * dv1, *p.hold_lag)
     v3 = (v2_first + p.a_s * dv1 * (1 + hold_lag / WINDOW) + p.sample_injection
-          + noise.get("sample", 0.0) + noise.get("held", 0.0))
+          + noise.get("sample", 0.0))
 
-    # Buffer into the ADC load, within its range
+    # Buffer into the ADC load, within its range, and the read's error in hold
     low, high = p.buffer_range
     clipped = clipped | (v3 < low) | (v3 > high)
-    out = np.interp(v3, p.buffer_in, p.buffer_out) + noise.get("buffer", 0.0)
+    out = np.interp(v3, p.buffer_in, p.buffer_out) + noise.get("hold", 0.0)
     return out, clipped
 
 
 def noise_draws(p, count, seed=SEED):
     # Per-sample variances: OTA noise through CDS at v1, kT/C of the clamp on
-    # the island and of the sample on the hold node, the held node's drift to
-    # the read and the buffer's own noise on 2 pF. Each is drawn afresh every
-    # frame.
+    # the island and of the sample on the hold node, and the read's error in
+    # hold, out at the read against v3 at the sample edge. Each is drawn afresh
+    # every frame.
     kt = noise.BOLTZMANN * p.kelvin
     variances = {
         "ota":    p.ota_noise,
         "clamp":  kt / p.c_island,
         "sample": kt / p.c_hold,
-        "held":   p.held_noise,
-        "buffer": p.buffer_noise,
+        "hold":   p.hold_noise,
     }
     generator = np.random.default_rng(seed)
     return {name: generator.normal(0.0, np.sqrt(variance), count)
@@ -207,7 +206,7 @@ def describe(p):
 def describe_noise(p, gain):
     _, variances = noise_draws(p, 1)
     share = 2 * BAND[1] / FRAME_RATE
-    transfer = {"ota": p.a_s * p.a_b, "clamp": p.a_b, "sample": p.a_b, "held": p.a_b, "buffer": 1.0}
+    transfer = {"ota": p.a_s * p.a_b, "clamp": p.a_b, "sample": p.a_b, "hold": 1.0}
     for name, variance in variances.items():
         in_band = np.sqrt(variance * share) * transfer[name]
         print(f"  noise {name:8s} {np.sqrt(variance) * 1e6:8.1f} uV a sample at its node, "

@@ -15,6 +15,9 @@ FRAME_RATE = 62.5e3
 BAND       = (1.0, 1e3)
 GAIN_FREQ  = 10e3
 PROBE_FREQ = 100e3
+GAIN_READS = (21.5e-6, 37.5e-6)
+GAIN_INPUT = 6e-9
+HOLD_PIECES = ("noise_hold_low.raw", "noise_hold_mid.raw", "noise_hold_high.raw")
 
 
 def spectrum(folder, name):
@@ -64,30 +67,52 @@ def capacitance(folder, name):
     return -1.0 / (2 * np.pi * PROBE_FREQ * impedance.imag)
 
 
+def joined(folder, names):
+    # One spectrum from the pieces of a sweep, each starting where the last ended
+    frequency, density = spectrum(folder, names[0])
+    for name in names[1:]:
+        more_frequency, more_density = spectrum(folder, name)
+        keep = more_frequency > frequency[-1]
+        if more_frequency[0] > frequency[-1] * (1 + 1e-9) or not np.any(keep):
+            raise raw.MeasureError(f"{folder / name}: does not continue the sweep at {frequency[-1]:.4g} Hz")
+        frequency = np.concatenate([frequency, more_frequency[keep]])
+        density = np.concatenate([density, more_density[keep]])
+    return frequency, density
+
+
 def spectra(folder):
     """Noise power densities of the continuous terms, each at its own node.
 
     The OTA's at v1 is weighted by the CDS difference of two samples WINDOW
-    apart. In the hold state the buffer's own error (out - v3) reaches every
-    read as it is, and the held node moves only through capacitance (the
-    bootstrapped pair, the open TG), so a read differs from its sample by what
-    v3 gathers from the sample edge to the read.
+    apart. The hold term is the read error out(t) - a_b v3(t - HOLD_READ) in
+    the hold state, from one .noise run, so that every source of the buffer
+    and the bias lines reaches it once with its own phase at both nodes.
     """
     frequency, density = spectrum(folder, "noise_integrate.raw")
     ota = (frequency, density**2 * 4 * np.sin(np.pi * frequency * WINDOW) ** 2)
-    buffer = spectrum(folder, "noise_buffer.raw")
-    buffer = (buffer[0], buffer[1] ** 2)
-    frequency, density = spectrum(folder, "noise_held.raw")
-    held = (frequency, density**2 * 4 * np.sin(np.pi * frequency * HOLD_READ) ** 2)
-    return {"ota": ota, "buffer": buffer, "held": held}
+    frequency, density = joined(folder, HOLD_PIECES)
+    return {"ota": ota, "hold": (frequency, density**2)}
+
+
+def transient_gain(folder):
+    # Frames 0 and 1 at +6 and -6 nA, read in cycle 5 of frames 1 and 2
+    record = raw.Record(folder / "noise_gain.raw")
+    time = record.time(GAIN_READS[-1], "the last read")
+    first, second = raw.sample(time, record.real("v(out)"), list(GAIN_READS))
+    gain = (second - first) / (2 * GAIN_INPUT)
+    if not gain > 0:
+        raise raw.MeasureError(f"{record.path}: out does not fall with the input current")
+    return gain
 
 
 def terms(folder, temp):
     kt = BOLTZMANN * (temp + 273.15)
 
-    # Conversion gain and the sampler and buffer transfer
-    v_out, v_one = single_point(folder, "noise_gain.raw", "v(out)", "v(v1)")
-    gain = WINDOW * 2 * np.pi * GAIN_FREQ * abs(v_out)
+    # Conversion gain from the bench's own transient. The AC gain at 10 kHz
+    # reads 5 to 6% lower, because the second sample lands late on C_H.
+    gain = transient_gain(folder)
+    v_out, v_one = single_point(folder, "noise_gain_ac.raw", "v(out)", "v(v1)")
+    ac_gain = WINDOW * 2 * np.pi * GAIN_FREQ * abs(v_out)
     transfer = abs(v_out / v_one)
 
     # OTA noise at v1 through CDS, then the sampler and buffer
@@ -103,16 +128,15 @@ def terms(folder, temp):
     clamp = sampled(kt / clamp_c * buffer_gain**2)
     sample = sampled(kt / hold_c * buffer_gain**2)
 
-    # Hold state
-    buffer = folded(*densities["buffer"])
-    frequency, power = densities["held"]
-    drift = sampled(float(np.trapezoid(buffer_gain**2 * power, frequency)))
+    # Read error in hold
+    hold = folded(*densities["hold"])
 
     variances = {"OTA after CDS": ota, "kT/C clamp": clamp, "kT/C sample": sample,
-                 "buffer": buffer, "held node drift": drift}
+                 "hold read error": hold}
     total = np.sqrt(sum(variances.values()))
-    return {"terms": variances, "total": total, "gain": gain, "inoise_pa": total / gain * 1e12,
-            "clamp_c": clamp_c, "hold_c": hold_c, "buffer_gain": buffer_gain}
+    return {"terms": variances, "total": total, "gain": gain, "ac_gain": ac_gain,
+            "inoise_pa": total / gain * 1e12, "clamp_c": clamp_c, "hold_c": hold_c,
+            "buffer_gain": buffer_gain}
 
 
 def measure(folder):
@@ -122,7 +146,7 @@ def measure(folder):
     for name, variance in estimate["terms"].items():
         print(f"{name:16s} {np.sqrt(variance) * 1e6:8.2f} uV rms in band at out")
     print(f"total            {estimate['total'] * 1e6:8.2f} uV rms in band at out, "
-          f"gain {estimate['gain'] * 1e-6:.2f} MOhm")
+          f"gain {estimate['gain'] * 1e-6:.2f} MOhm (transient; AC at 10 kHz {estimate['ac_gain'] * 1e-6:.2f} MOhm)")
     print("estimate from .noise and sampled kT/C, folded at the frame rate; "
           "not a periodic noise analysis")
     return {"inoise_pa": estimate["inoise_pa"]}

@@ -7,9 +7,12 @@ import numpy as np
 from raktia import raw
 
 # Each loop's probe: the voltage source that breaks it and the node on the
-# side that drives it. The servo loop is probed in the reset state.
+# side that drives it. The servo loop is probed in the reset state. The
+# integration loop runs with clamp closed in cycles 5 and 6 (settle) and open
+# on the ramp from cycle 7 on (integrate), and its margin is the lesser of the two.
 LOOPS = {
     "reset":     ("vtian", "v(x)"),
+    "settle":    ("vtian", "v(x)"),
     "integrate": ("vtian", "v(x)"),
     "servo":     ("vtians", "v(sx)"),
 }
@@ -80,6 +83,13 @@ def measure(folder):
         print(f"{loop} loop: crossover {fc / 1e6:.4f} MHz  margin {margin:.2f} deg")
         margins[f"pm_{loop}_deg"] = margin
         crossings[f"fc_{loop}_mhz"] = fc / 1e6
+
+    # The ramp state keeps its own figures under pm_ramp and fc_ramp
+    margins["pm_ramp_deg"] = margins["pm_integrate_deg"]
+    crossings["fc_ramp_mhz"] = crossings["fc_integrate_mhz"]
+    worst = min(("settle", "ramp"), key=lambda state: margins[f"pm_{state}_deg"])
+    margins["pm_integrate_deg"] = margins[f"pm_{worst}_deg"]
+    crossings["fc_integrate_mhz"] = crossings[f"fc_{worst}_mhz"]
     return {**margins, **crossings}
 
 

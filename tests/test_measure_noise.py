@@ -23,23 +23,28 @@ def flat(density, corner):
     return np.where(FREQUENCY <= corner, density, 0.0)
 
 
-def bench(folder, c1=160e-15, transfer=0.95, ota=100e-9, ota_corner=1e6, buffer=None,
-          behind=None, clamp_c=2.1e-12, hold_c=80e-15, buffer_gain=0.99):
-    buffer = flat(20e-9, 1e6) if buffer is None else buffer
-    behind = flat(0.0, 1e6) if behind is None else behind
+def bench(folder, gain=48e6, c1=160e-15, transfer=0.95, ota=100e-9, ota_corner=1e6, hold=None,
+          clamp_c=2.1e-12, hold_c=80e-15, buffer_gain=0.99):
+    hold = flat(20e-9, 1e6) if hold is None else hold
+    time = np.linspace(0.0, 38e-6, 3801)
+    out = np.where(time < 30e-6, 0.9 - 6e-9 * gain, 0.9 + 6e-9 * gain)
+    write_raw(folder / "noise_gain.raw", {"time": time, "v(out)": out})
     omega = 2 * np.pi * noise.GAIN_FREQ
     v1 = 1 / (1j * omega * c1)
-    ac_point(folder / "noise_gain.raw", noise.GAIN_FREQ, **{"v(out)": v1 * transfer, "v(v1)": v1})
+    ac_point(folder / "noise_gain_ac.raw", noise.GAIN_FREQ, **{"v(out)": v1 * transfer, "v(v1)": v1})
     omega = 2 * np.pi * noise.PROBE_FREQ
     ac_point(folder / "noise_clamp_c.raw", noise.PROBE_FREQ, **{"v(v3)": 1 / (1j * omega * clamp_c)})
     held = 1 / (1j * omega * hold_c)
     ac_point(folder / "noise_hold_c.raw", noise.PROBE_FREQ, **{"v(v3)": held, "v(out)": held * buffer_gain})
     write_raw(folder / "noise_integrate.raw", {"frequency": FREQUENCY, "onoise_spectrum": flat(ota, ota_corner)},
               plot="Noise Spectral Density Curves")
-    write_raw(folder / "noise_buffer.raw", {"frequency": FREQUENCY, "onoise_spectrum": buffer},
-              plot="Noise Spectral Density Curves")
-    write_raw(folder / "noise_held.raw", {"frequency": FREQUENCY, "onoise_spectrum": behind},
-              plot="Noise Spectral Density Curves")
+
+    # The hold spectrum in three sweeps, as the bench runs it
+    edges = [0, np.searchsorted(FREQUENCY, 1e5), np.searchsorted(FREQUENCY, 2e7), FREQUENCY.size]
+    for name, low, high in zip(noise.HOLD_PIECES, edges[:-1], edges[1:]):
+        piece = slice(max(low - 1, 0), high)
+        write_raw(folder / name, {"frequency": FREQUENCY[piece], "onoise_spectrum": hold[piece]},
+                  plot="Noise Spectral Density Curves")
 
 
 def sine_integral(low, high, delay):
@@ -48,17 +53,15 @@ def sine_integral(low, high, delay):
     return primitive(high) - primitive(low)
 
 
-def expected(c1=160e-15, transfer=0.95, ota=100e-9, ota_corner=1e6, buffer=20e-9, buffer_corner=1e6,
-             behind=0.0, behind_corner=1e6, clamp_c=2.1e-12, hold_c=80e-15, buffer_gain=0.99):
+def expected(gain=48e6, transfer=0.95, ota=100e-9, ota_corner=1e6, hold=20e-9, hold_corner=1e6,
+             clamp_c=2.1e-12, hold_c=80e-15, buffer_gain=0.99):
     window = noise.WINDOW
     low, high = noise.BAND
     ota_term = transfer**2 * ota**2 * (sine_integral(low, high, window)
                                        + FOLD * sine_integral(noise.FRAME_RATE / 2, ota_corner, window))
     sampled = (KT / clamp_c + KT / hold_c) * buffer_gain**2 * FOLD
-    buffer_term = buffer**2 * ((high - low) + FOLD * (buffer_corner - noise.FRAME_RATE / 2))
-    drift = buffer_gain**2 * behind**2 * sine_integral(1.0, behind_corner, noise.HOLD_READ) * FOLD
-    gain = window * transfer / c1
-    return np.sqrt(ota_term + sampled + buffer_term + drift) / gain * 1e12
+    hold_term = hold**2 * ((high - low) + FOLD * (hold_corner - noise.FRAME_RATE / 2))
+    return np.sqrt(ota_term + sampled + hold_term) / gain * 1e12
 
 
 @pytest.fixture(autouse=True)
@@ -73,10 +76,22 @@ def test_known_answer(tmp_path):
 
 
 def test_gain_enters_once(tmp_path):
-    bench(tmp_path, c1=320e-15)
+    bench(tmp_path, gain=24e6)
     figure = noise.measure(tmp_path)["inoise_pa"]
-    assert figure == pytest.approx(expected(c1=320e-15), rel=0.01)
+    assert figure == pytest.approx(expected(gain=24e6), rel=0.01)
     assert figure == pytest.approx(2 * expected(), rel=0.01)
+
+
+def test_gain_is_the_transient_one(tmp_path):
+    # The AC point says 50 MOhm with C1 at 152 fF, the transient 40 MOhm
+    bench(tmp_path, gain=40e6, c1=152e-15, transfer=1.0)
+    figure = noise.measure(tmp_path)["inoise_pa"]
+    assert figure == pytest.approx(expected(gain=40e6, transfer=1.0), rel=0.01)
+
+
+def test_rising_output_fails(tmp_path):
+    bench(tmp_path, gain=-48e6)
+    assert noise.main(["noise", str(tmp_path)]) == 1
 
 
 def test_folding_of_flicker_and_white(tmp_path):
@@ -95,20 +110,28 @@ def test_folding_of_flicker_and_white(tmp_path):
     assert noise.folded(FREQUENCY, density**2) > 2 * as_white
 
 
-def test_held_node_counts_only_from_sample_to_read(tmp_path):
-    behind = flat(10e-6, 1e6)
-    bench(tmp_path, ota=0.0, buffer=flat(0.0, 1e6), behind=behind)
+def test_hold_error_counts_once(tmp_path):
+    bench(tmp_path, ota=0.0, hold=flat(400e-9, 1e6))
     figure = noise.measure(tmp_path)["inoise_pa"]
-    assert figure == pytest.approx(expected(ota=0.0, buffer=0.0, behind=10e-6), rel=0.01)
-    bench(tmp_path, ota=0.0, buffer=flat(0.0, 1e6), behind=flat(0.0, 1e6))
+    assert figure == pytest.approx(expected(ota=0.0, hold=400e-9), rel=0.01)
+    bench(tmp_path, ota=0.0, hold=flat(0.0, 1e6))
     floor = noise.measure(tmp_path)["inoise_pa"]
-    assert figure > floor
+    assert figure > 1.5 * floor
+
+
+def test_hold_sweeps_must_continue(tmp_path, capsys):
+    bench(tmp_path)
+    name = noise.HOLD_PIECES[1]
+    write_raw(tmp_path / name, {"frequency": np.logspace(6, 7, 11), "onoise_spectrum": np.full(11, 1e-9)},
+              plot="Noise Spectral Density Curves")
+    assert noise.main(["noise", str(tmp_path)]) == 1
+    assert name in capsys.readouterr().err
 
 
 def test_cds_removes_low_frequency_noise(tmp_path):
-    bench(tmp_path, ota=1e-6, ota_corner=1e3, buffer=flat(0.0, 1e6))
+    bench(tmp_path, ota=1e-6, ota_corner=1e3, hold=flat(0.0, 1e6))
     low = noise.measure(tmp_path)["inoise_pa"]
-    bench(tmp_path, ota=0.0, buffer=flat(0.0, 1e6))
+    bench(tmp_path, ota=0.0, hold=flat(0.0, 1e6))
     floor = noise.measure(tmp_path)["inoise_pa"]
     assert low < 1.05 * floor
 

@@ -76,11 +76,14 @@ def test_module_on_ngspice_runs(records, tmp_path):
     frequency = np.logspace(1, 9, 161)
     records.probe_records(tmp_path, "servo", frequency, 1e3 / (1 + 1j * frequency / 1e3),
                           probe="vtians", node="v(sx)")
+    records.probe_records(tmp_path, "settle", frequency, 1e3 / (1 + 1j * frequency / 1e3))
     result = records.run_module("stability", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = records.figures_of(result.stdout)
-    assert set(figures) == {"pm_reset_deg", "pm_integrate_deg", "pm_servo_deg",
-                            "fc_reset_mhz", "fc_integrate_mhz", "fc_servo_mhz"}
+    assert set(figures) == {"pm_reset_deg", "pm_integrate_deg", "pm_servo_deg", "pm_settle_deg",
+                            "pm_ramp_deg", "fc_reset_mhz", "fc_integrate_mhz", "fc_servo_mhz",
+                            "fc_settle_mhz", "fc_ramp_mhz"}
+    assert figures["pm_settle_deg"] == pytest.approx(90, abs=1)
     assert figures["pm_servo_deg"] == pytest.approx(90, abs=1)
     assert figures["pm_integrate_deg"] == pytest.approx(analytic_margin(two_pole_loop)[1], abs=0.5)
     assert figures["fc_reset_mhz"] == pytest.approx(analytic_margin(one_pole_loop)[0] / 1e6, rel=0.01)
@@ -101,9 +104,10 @@ def poles(gain, *corners):
     return result
 
 
-def run(records, folder, capsys, reset, integrate, servo=None):
+def run(records, folder, capsys, reset, integrate, servo=None, settle=None):
     records.probe_records(folder, "reset", FREQUENCY, reset)
     records.probe_records(folder, "integrate", FREQUENCY, integrate)
+    records.probe_records(folder, "settle", FREQUENCY, poles(100, 1e3) if settle is None else settle)
     records.probe_records(folder, "servo", FREQUENCY, poles(100, 1e3) if servo is None else servo,
                           probe="vtians", node="v(sx)")
     status = stability.main(["stability", str(folder)])
@@ -171,3 +175,20 @@ def test_mismatched_frequencies_fail(records, tmp_path, capsys):
     (other / "stability_reset_i.raw").replace(tmp_path / "stability_reset_i.raw")
     assert stability.main(["stability", str(tmp_path)]) != 0
     assert "frequency points differ" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("settle_worse", [True, False])
+def test_integration_margin_is_the_worse_state(records, tmp_path, capsys, settle_worse):
+    # 100 with poles at 1 kHz and 1 MHz against 1000 with the same poles
+    narrow = poles(1000, 1e3, 1e6)
+    wide = poles(100, 1e3, 1e6)
+    settle, ramp = (narrow, wide) if settle_worse else (wide, narrow)
+    status, result, _ = run(records, tmp_path, capsys, wide, ramp, settle=settle)
+    assert status == 0
+    fc = _two_pole_crossing(1000, 1e3, 1e6)
+    margin = 180 - np.degrees(np.arctan(fc / 1e3) + np.arctan(fc / 1e6))
+    assert result["pm_integrate_deg"] == pytest.approx(margin, abs=0.1)
+    assert result["fc_integrate_mhz"] == pytest.approx(fc / 1e6, rel=0.005)
+    worse, better = ("pm_settle_deg", "pm_ramp_deg") if settle_worse else ("pm_ramp_deg", "pm_settle_deg")
+    assert result[worse] == pytest.approx(margin, abs=0.1)
+    assert result[better] > margin + 10

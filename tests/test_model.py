@@ -25,7 +25,7 @@ def ideal(**changes):
         ota_out=v1, ota_in=0.64 - (v1 - 0.85) / 1e6, ota_range=(-1.0, 3.0),
         buffer_in=v1, buffer_out=v1.copy(), buffer_range=(-1.0, 3.0), a_b=1.0,
         tau=0.3e-6, v1_first=0.85, v1_drift=0.0,
-        ota_noise=0.0, buffer_noise=0.0, held_noise=0.0,
+        ota_noise=0.0, hold_noise=0.0,
     )
     values.update(changes)
     return blocks.Parameters(**values)

@@ -34,8 +34,7 @@ def main():
         estimate = noise.terms(folder, temperature(folder))
         spectra = {
             "OTA at v1, integration": noise.spectrum(folder, "noise_integrate.raw"),
-            "buffer, out - v3, hold": noise.spectrum(folder, "noise_buffer.raw"),
-            "held node v3, hold": noise.spectrum(folder, "noise_held.raw"),
+            "read error, out - a_b v3 6.5 us before, hold": noise.joined(folder, noise.HOLD_PIECES),
         }
     except raw.MeasureError as error:
         sys.exit(f"noise_terms: {error}")
