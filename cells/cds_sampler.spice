@@ -10,8 +10,8 @@
 * ------------------------------------------------------------------------------
 * The bottom plate (c1, met3) of C2 is on in, where the OTA output absorbs its
 * substrate capacitance. C_H has its bottom plate on vss.
-xc2 v2  in  sky130_fd_pr__cap_mim_m3_1 w=46.7  l=46.7   $ 4.39 pF, 19 times C_H + C_p, so a_s stays near 0.949
-xch out vss sky130_fd_pr__cap_mim_m3_1 w=10    l=10     $ 205 fF, large against the buffer pair's gate-to-tail coupling
+xc2 v2  in  sky130_fd_pr__cap_mim_m3_1 w=52.2  l=52.2   $ 5.48 pF, 27 times C_H + C_p, so a_s stays near 0.963
+xch out vss sky130_fd_pr__cap_mim_m3_1 w=9.25  l=9.25   $ 176 fF, large against the buffer pair's gate-to-tail coupling
 
 * ------------------------------------------------------------------------------
 * Clamp switch
