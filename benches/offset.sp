@@ -40,6 +40,9 @@ cadc out 0 2p
 * they cross mid-supply 4.0 ns after the clock source's edge against 2.8 ns for
 * the flip-flops (make logic-check). A fine transistor-level run gave the same
 * offset within 1.3 pA in every draw (note "Offset bench: the sequencer as RTL in the offset runs").
+* ngspice lowercases the sim_args path, so signoff links the .vvp into the run
+* folder under a lowercase name. A run that loads no sequencer still ends
+* without error, so raktia.offset checks the log and the edges of v(sample).
 aclkin  [clk rst_n] [dclk drst_n] tologic
 .model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 aseq    [dclk drst_n] [~drst dclamp dsample dvalid] sequencer
@@ -55,8 +58,8 @@ cvalid  valid 0 5f
 .options method=gear klu
 .control
 set num_threads=1
-save v(out) v(vclamp)
+save v(out) v(vclamp) v(sample)
 tran 20n 40u 0 10n
-write offset.raw v(out) v(vclamp)
+write offset.raw v(out) v(vclamp) v(sample)
 .endc
 .end

@@ -4,13 +4,12 @@
 
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from raktia import frames, noise, raw
+from raktia import cosim, frames, noise, raw
 
 ROOT  = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches/model"
@@ -94,7 +93,7 @@ def compose(name, folder, header, netlist):
     loads = wire_loads()
     for net, node in WIRES.get(name, {}).items():
         lines.append(f"cwire_{net} {node} 0 {loads[net]}")
-    lines += [line.replace("$ROOT", str(ROOT)) for line in body[1:]]
+    lines += [cosim.localise(line.replace("$ROOT", str(ROOT)), folder) for line in body[1:]]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -102,15 +101,16 @@ def compose(name, folder, header, netlist):
 
 def simulate(name, folder, header, netlist):
     deck = compose(name, folder, header, netlist)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    path = folder / f"{name}.log"
+    result = cosim.run_ngspice(["ngspice", "-b", deck.name], folder, path)
+    if result.failure:
+        raise cosim.CosimError(f"{path}: the co-simulation did not load ({result.failure})")
+    log = result.log
     failed = [line for line in log.splitlines()
               if re.search(r"^\s*error|error:|doAnalyses|singular matrix|simulation aborted", line, re.IGNORECASE)]
     if result.returncode != 0 or failed:
         detail = failed[0] if failed else f"exit code {result.returncode}"
-        raise RunError(f"{folder / name}.log: ngspice failed ({detail})")
+        raise RunError(f"{path}: ngspice failed ({detail})")
     return log
 
 

@@ -6,6 +6,7 @@ CYCLE         = 1e-6
 FRAME_CYCLES  = 16
 READ_CYCLE    = 5
 RST_CYCLE     = 5
+SAMPLE_CYCLE  = 6
 CLAMP_CYCLE   = 7
 HOLD_CYCLE    = 15
 RELEASE_DELAY = 0.5e-6
@@ -33,6 +34,14 @@ class Timing:
 
     def read_time(self, frame):
         return self.cycle_start(frame + 1, READ_CYCLE) + 0.5 * CYCLE
+
+    def sample_edges(self, stop):
+        # sample closes in cycle 6 and opens at the start of cycle 15
+        edges, frame = [], 0
+        while self.cycle_start(frame, SAMPLE_CYCLE) < stop:
+            edges += [self.cycle_start(frame, SAMPLE_CYCLE), self.hold_start(frame)]
+            frame += 1
+        return [edge for edge in edges if edge < stop]
 
     @property
     def release(self):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from raktia import blocks, channel, frames, noise, raw
+from raktia import blocks, channel, cosim, frames, noise, raw
 
 # ------------------------------------------------------------------------------
 # Frame timing
@@ -218,11 +218,13 @@ def describe_noise(p, gain):
 # Transistor channel
 # ------------------------------------------------------------------------------
 
-def transistor_gain(folder, header, netlist):
+def transistor_gain(folder, header, netlist, vdd):
     blocks.simulate("channel", folder, header, netlist)
     data = raw.Record(folder / CHANNEL_FILE)
     last = CHANNEL_FRAMES[-1]
     time = data.time(CHANNEL_TIMING.read_time(last), f"the read of frame {last}")
+    cosim.check_edges(data.path, "v(sample)", time, data.real("v(sample)"), 0.5 * vdd,
+                      CHANNEL_TIMING.sample_edges(time[-1]))
     out = raw.sample(time, data.real("v(out)"), [CHANNEL_TIMING.read_time(f) for f in CHANNEL_FRAMES])
     clamp = raw.sample(time, data.real("v(vclamp)"), [CHANNEL_TIMING.clamp_time(f) for f in CHANNEL_FRAMES])
     for current, value in zip(TEST_NA, out):
@@ -245,7 +247,7 @@ def bench(folder, request=None):
     describe_noise(p, gain)
 
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    measured, measured_offset = transistor_gain(folder, header, netlist)
+    measured, measured_offset = transistor_gain(folder, header, netlist, p.vdd)
     print(f"  conversion gain: model {gain:.3f} MOhm, transistors {measured:.3f} MOhm")
     return {
         "gain_mohm":             gain,

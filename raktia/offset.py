@@ -2,13 +2,24 @@
 # offset.py    input offset of the offset bench
 # ------------------------------------------------------------------------------
 
-from raktia import frames, raw
+import os
+
+from raktia import cosim, frames, raw
 
 FILE       = "offset.raw"
+LOG        = "run.log"
 TIMING     = frames.OFFSET
 ZERO_FRAME = 0
 STEP_FRAME = 1
 STEP_NA    = 6.0
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        return float(text)
+    except ValueError:
+        raise raw.MeasureError(f"SIGNOFF_VDD is not a supply voltage ({text!r})") from None
 
 
 def measure(folder):
@@ -16,6 +27,11 @@ def measure(folder):
     time = record.time(TIMING.read_time(STEP_FRAME), f"the read of frame {STEP_FRAME}")
     v_out = record.real("v(out)")
     v_clamp = record.real("v(vclamp)")
+
+    # Sequencer in d_cosim
+    cosim.check_log(folder / LOG)
+    cosim.check_edges(record.path, "v(sample)", time, record.real("v(sample)"),
+                      0.5 * supply(), TIMING.sample_edges(time[-1]))
 
     reads = [TIMING.read_time(ZERO_FRAME), TIMING.read_time(STEP_FRAME)]
     zero_out, step_out = raw.sample(time, v_out, reads)

@@ -147,16 +147,35 @@ def integrator_ramp(timing, end, settle_mv):
     return np.array(times), np.array(values)
 
 
+def sample_phase(timing, end, vdd, frames_run=None, delay=4e-9):
+    """sample from the sequencer: high in cycles 6 to 14 of every frame, or
+    only of the first frames_run frames."""
+    edges = timing.sample_edges(end)
+    if frames_run is not None:
+        edges = edges[:2 * frames_run]
+    times = [0.0]
+    values = [0.0]
+    for index, edge in enumerate(edges):
+        if edge + delay + EDGE >= end:
+            break
+        times += [edge + delay, edge + delay + EDGE]
+        values += [values[-1], 0.0 if index % 2 else vdd]
+    times.append(end)
+    values.append(values[-1])
+    return np.array(times), np.array(values)
+
+
 def transient_record(path, timing, out_levels, clamp=MID, end=None, update_cycle=frames.HOLD_CYCLE,
                      first=None, scale=1.0, drop=(), vdd=1.8, current_name="i(vdd)", settle_mv=0.5,
-                     clamp_bump=0.0):
+                     clamp_bump=0.0, frames_run=None):
     if end is None:
         end = timing.read_time(len(out_levels) - 1) + 3e-6
     out = staircase(timing, out_levels, end, update_cycle, first)
     current = supply_current(timing, end)
     v1 = integrator_ramp(timing, end, settle_mv)
     bump = supply_current(timing, end)
-    grid = time_grid(end, out[0], current[0], v1[0])
+    sample = sample_phase(timing, end, vdd, frames_run)
+    grid = time_grid(end, out[0], current[0], v1[0], sample[0])
 
     vectors = {
         "time":      grid,
@@ -165,6 +184,7 @@ def transient_record(path, timing, out_levels, clamp=MID, end=None, update_cycle
         "v(vdd)":    np.full(grid.size, vdd),
         current_name: on_grid(grid, current),
         "v(xdut.xfront.v1)": on_grid(grid, v1),
+        "v(sample)": on_grid(grid, sample),
     }
     for name in drop:
         del vectors[name]
@@ -235,6 +255,15 @@ def run_ngspice(deck, folder):
     result = subprocess.run([executable, "-b", str(CASES / deck)], cwd=folder,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, f"ngspice failed on {deck}: {result.stderr[-400:]}"
+
+
+def ngspice_log(folder, name="run.log", line=""):
+    """An ngspice log of a run, with one more line where one is given."""
+    text = ["", "Circuit: * run at tt, 1.8 v, 27 c", line,
+            "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", ""]
+    path = Path(folder) / name
+    path.write_text("\n".join(text))
+    return path
 
 
 def run_module(bench, folder):

@@ -107,10 +107,12 @@ def test_module_prints_figures_only(records, tmp_path):
         "gain_mohm", "inl_pct", "read_error_pct", "offset_pa", "power_uw", "v1_settle_mv"}
 
 
-def test_offset_bench(records, tmp_path, capsys):
+def test_offset_bench(records, tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     levels = records.channel_levels(47, [0, 6])
     records.transient_record(tmp_path / "offset.raw", frames.OFFSET, levels,
                              clamp=records.MID + CLAMP_OFFSET)
+    records.ngspice_log(tmp_path)
     assert offset.main(["offset", str(tmp_path)]) == 0
     result = records.figures_of(capsys.readouterr().out)
     assert result["gain_mohm"] == pytest.approx(47, abs=0.01)

@@ -32,7 +32,9 @@ ifar    el     iin    pwl(0 -6n 17u -6n 17.005u 0 33u 0 33.005u 6n)
 xdut iin vref vpre vclamp ibias rst_n rst clamp sample out vdd 0 front
 cadc out 0 2p
 
-* The sequencer runs as its RTL in Icarus, as in the offset bench
+* The sequencer runs as its RTL in Icarus, as in the offset bench. raktia.blocks
+* copies the .vvp into the run folder, and raktia.model checks the log and the
+* edges of v(sample).
 aclkin  [clk rst_n] [dclk drst_n] tologic
 .model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 aseq    [dclk drst_n] [~drst dclamp dsample dvalid] sequencer
@@ -48,8 +50,8 @@ cvalid  valid 0 5f
 .options method=gear klu
 .control
 set num_threads=1
-save v(out) v(vclamp) v(xdut.v1)
+save v(out) v(vclamp) v(xdut.v1) v(sample)
 tran 20n 56u 0 10n
-write channel.raw v(out) v(vclamp) v(xdut.v1)
+write channel.raw v(out) v(vclamp) v(xdut.v1) v(sample)
 .endc
 .end

@@ -6,12 +6,15 @@
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from raktia import cosim  # noqa: E402
+
 DECK     = ROOT / "tests/logic/phase_sequencer_tb.spice"
 NETLIST  = ROOT / "build/logic/phase_sequencer.spice"
 RUN_DIR  = ROOT / "build/logic/check"
@@ -117,9 +120,16 @@ def run_ngspice(netlist, run_dir, template=DECK):
         (run_dir / stale).unlink(missing_ok=True)
 
     deck = template.read_text()
+
+    # ngspice lowercases the sim_args path, so the .vvp is copied into the run
+    # folder under a lowercase name and named from there
+    if "@VVP@" in deck:
+        vvp = run_dir / netlist.name.lower()
+        shutil.copyfile(netlist, vvp)
+        deck = deck.replace("@VVP@", vvp.name)
+
     deck = deck.replace("@PDK_ROOT@", os.environ["PDK_ROOT"])
     deck = deck.replace("@NETLIST@", str(netlist))
-    deck = deck.replace("@VVP@", str(netlist))
     deck = deck.replace("@DATA@", "phases.txt")
     (run_dir / "phase_sequencer_tb.spice").write_text(deck)
 
@@ -128,19 +138,18 @@ def run_ngspice(netlist, run_dir, template=DECK):
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     start = time.monotonic()
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "-o", "ngspice.log", "phase_sequencer_tb.spice"],
-            cwd=run_dir, timeout=TIMEOUT,
-            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    except subprocess.TimeoutExpired:
-        fail(f"ngspice did not finish within {TIMEOUT} s")
+    result = cosim.run_ngspice(["ngspice", "-b", "phase_sequencer_tb.spice"],
+                               run_dir, run_dir / "ngspice.log", TIMEOUT)
     elapsed = time.monotonic() - start
     print(f"ngspice run time: {elapsed:.1f} s")
 
+    if result.failure:
+        fail(f"the co-simulation did not load ({result.failure}), see {run_dir}/ngspice.log")
+    if result.timed_out:
+        fail(f"ngspice did not finish within {TIMEOUT} s")
     if result.returncode != 0:
         fail(f"ngspice exited with code {result.returncode}, see {run_dir}/ngspice.log")
-    log = (run_dir / "ngspice.log").read_text(errors="replace").lower()
+    log = result.log.lower()
     for marker in ("timestep too small", "simulation interrupted", "fatal", "error:"):
         if marker in log:
             fail(f"ngspice reported '{marker}', see {run_dir}/ngspice.log")
@@ -173,15 +182,17 @@ def read_data(path):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    parser.add_argument("--run-dir", type=Path, default=RUN_DIR)
+    parser.add_argument("--netlist", type=Path, help="netlist, or .vvp with --cosim")
+    parser.add_argument("--run-dir", type=Path)
     parser.add_argument("--cosim", action="store_true",
                         help="check the offset bench's d_cosim sequencer instead")
     args = parser.parse_args()
     if args.cosim:
         netlist, run_dir, template = COSIM_VVP, COSIM_RUN_DIR, COSIM_DECK
     else:
-        netlist, run_dir, template = args.netlist, args.run_dir, DECK
+        netlist, run_dir, template = NETLIST, RUN_DIR, DECK
+    netlist = args.netlist or netlist
+    run_dir = args.run_dir or run_dir
 
     times, waves = read_data(run_ngspice(netlist.resolve(), run_dir.resolve(), template))
     expected = expected_edges()
