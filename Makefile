@@ -21,7 +21,7 @@ PLOT_PY ?= $(PYTHON_EXE)
 # interpreter comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup sim noise logic logic-check flow test signoff layout extract model datasheet schematic datasheet-record clean
+.PHONY: all setup sim noise logic logic-check cosim-check flow test signoff layout extract model datasheet schematic datasheet-record clean
 
 all: logic test
 
@@ -72,6 +72,11 @@ $(VVP): rtl/phase_sequencer.sv benches/offset_sequencer.sv
 logic-check: $(STAMP) $(LOGIC) $(VVP)
 	$(PYTHON) tests/logic/check_spice.py
 	$(PYTHON) tests/logic/check_spice.py --cosim
+
+# The offset bench and the d_cosim check in a clone of HEAD under a folder with
+# capitals, with and without the .vvp
+cosim-check:
+	scripts/ci/cosim_check.sh
 
 # The stock OpenROAD flow, with slacks and violations of the routed block
 flow:
