@@ -17,7 +17,8 @@ from raktia import raw
 # not start. ngspice then goes on without it, or hangs.
 LOAD_FAILURES = re.compile(r"unable to open input file|^\S+:\d+: syntax error|"
                            r"d_cosim failed to load|cannot open shared library|"
-                           r"icarus shim failed", re.IGNORECASE | re.MULTILINE)
+                           r"icarus shim failed|mismatched xspice/co-simulator",
+                           re.IGNORECASE | re.MULTILINE)
 
 SIM_ARGS  = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")', re.IGNORECASE)
 TOLERANCE = 50e-9

@@ -20,6 +20,7 @@ LOAD_FAILURES = [
     "/tmp/clonex/raktia/build/logic/offset_sequencer.vvp: Unable to open input file.",
     "./cosim1472:1: syntax error",
     "d_cosim failed to load simulation binary ivlng.",
+    "Instance: aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.",
 ]
 
 

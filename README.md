@@ -58,6 +58,7 @@ The other targets are listed in the table below.
 | make noise CORNER=ss_0C | the phase-by-phase .noise estimate with the sampled kT/C terms, and the datasheet's noise figure |
 | make logic | the synthesised sequencer and its self-checking Icarus bench with the reset test |
 | make logic-check | the sequencer's phase edges and levels at transistor level, and those of the offset bench's RTL sequencer |
+| make cosim-check | the offset bench and the RTL sequencer's check in a clone of HEAD under a folder with capitals, and both failing without the .vvp (about 50 s) |
 | make flow | the sequencer through the stock OpenROAD flow, with its slacks and violations |
 | make layout, make extract | the drawn core and its extraction under build/layout |
 | make signoff | `signoff run` on signoff/raktia.toml (every bench and row, the core extracted) and signoff/core.toml (DRC, LVS and extraction of the drawn cells, the reset loop's margin on them) |
