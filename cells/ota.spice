@@ -74,13 +74,13 @@ xnxb2  ob    oa    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.2   l=0.5  ad=2.0
 xpxb2  ob    oa    ptop  vdd  sky130_fd_pr__pfet_01v8      w=43.2  l=0.5  ad=12.53  as=12.53  pd=86.98  ps=86.98  $ 0.9 unit
 
 * ------------------------------------------------------------------------------
-* Stage 2, five units on ob
+* Stage 2, seven units on ob
 * ------------------------------------------------------------------------------
 * It shares stage 1's rails, so it trips at vref with the rest. Its signal
 * current moves the rails as common mode, which the diode loads reject well
-* above the servo's bandwidth. Five units put the output pole of the reset
-* loop, 2 pF of C2, near 8 MHz. More units add their gates to ob and drains to
-* out and cost margin instead.
+* above the servo's bandwidth. Seven units keep the output pole above the
+* integration loop's crossing with C2 on v1 in cycles 5 and 6, which sets how
+* fast the step to vpre settles before the first sample.
 xn21   out   ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
 xp21   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
 xn22   out   ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
@@ -91,6 +91,10 @@ xn24   out   ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.3
 xp24   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
 xn25   out   ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
 xp25   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xn26   out   ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xp26   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
+xn27   out   ob    nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit
+xp27   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit
 
 * ------------------------------------------------------------------------------
 * Miller compensation
@@ -98,6 +102,6 @@ xp25   out   ob    ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.
 * The nulling MOS sits on the ob side, where the DC level stays at vref, so
 * its resistance holds over the output range. On the out side it would open
 * near 1 V at ss, 0 C.
-xrz    ob    vdd   mz    vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=3    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ about 9 kOhm at tt, just above 1/gm of stage 2
-xcc    mz    out   sky130_fd_pr__cap_mim_m3_1 w=37 l=37                                             $ about 2.8 pF, bottom plate on the driven out
+xrz    ob    vdd   mz    vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=2.8  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ about 13 kOhm at tt: a zero that leads the unloaded reset loop at 1.62 V and stays in the left half plane at 1.98 V
+xcc    mz    out   sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5                                         $ about 2.4 pF, bottom plate on the driven out: integration loop tau under 0.39 us at tt
 .ends ota
