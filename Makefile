@@ -46,8 +46,8 @@ sim: setup
 # The datasheet's noise figure comes from this run
 noise: setup
 	signoff sim $(CONFIG) noise --corner $(CORNER)
-	@cat $(RUNS).noise/spec/noise/$(CORNER)/post.log
-	$(PYTHON) scripts/plots/noise_terms.py $(RUNS).noise/spec/noise/$(CORNER) doc/figures/noise_$(CORNER).png $(CORNER)
+	@for log in $(RUNS).noise/spec/noise/$(CORNER)_*/post.log; do echo "== $$log"; cat $$log; done
+	$(PYTHON) scripts/plots/noise_terms.py doc/figures/noise_$(CORNER).png $(CORNER) $(RUNS).noise/spec/noise/$(CORNER)_*
 
 # ------------------------------------------------------------------------------
 # Phase sequencer

@@ -7,3 +7,7 @@
 **Fix.** The bench runs two .noise analyses in the hold state: the buffer's own error v(out, v3), which every read carries and which is folded at the frame rate, and v(v3), which is weighted by 4 sin^2(pi f 6.5 us) for the change from sample to read and counted as a fresh variance every frame. The estimate at tt fell to 2.95 pA. The device split writes thousands of vectors, which spicelib cannot read in the post step, so it was a one-off run and is not in the bench.
 
 **Then.** The sign-off run of commit 25861e5 gave 2.53 to 3.01 pA over the four corners, with ff_70C 0.3% over the row. The held node's term and the sampled kT/C of C_H lead there, so C_H went from 50 to 60 fF, which costs about 0.5% of gain. The noise bench then gave 2.84 pA at tt, 2.84 pA at ss_0C and 2.90 pA at ff_70C (signoff sim, extracted core, estimates).
+
+**Counted twice.** The held node's drift and the buffer's own error were two .noise runs added in power, though both come mostly from the same devices: the pair's gate-to-tail capacitance of near 1 pF carries the tail's noise onto the floating v3, and the follower carries it to out. Sources that move v3 and out together were counted at both nodes. The bench now takes the read's error, out at the read against v3 at the sample edge 6.5 us before, as one process, e(t) = out(t) - a_b v3(t - 6.5 us), from one .noise run in the hold state. A noiseless controlled source with gain 2 a_b drives a matched lossless line of 6.5 us delay from v3, so that every source reaches the output v(out) - v(line end) once, with its own phase at both nodes, and e(t) is folded at the frame rate like the other spectra. The delay ripples the spectrum with a period of 154 kHz, so the run takes 10 kHz steps from 100 kHz to 20 MHz, where most of its power lies, and 40 points a decade elsewhere. At tt, 1.62 V, 70 C with C_H at 205 fF the read error gave 49.0 uV rms in band at out, where the two terms that it replaces would have added the held node's and the buffer's terms in power.
+
+**Gain.** The bench refers the output to the gain of a transient of its own (frames at +6 and -6 nA with the sequencer's phases as sources, read in cycle 5 of the frames after them), because the AC gain at 10 kHz reads 3 to 5% lower: the second sample lands late on C_H, which the AC run does not see. Both are printed.
