@@ -45,12 +45,30 @@ xbuf  v3 out vbn vdd 0 buffer
 cadc  out 0 2p
 
 * ------------------------------------------------------------------------------
+* Read of a sample
+* ------------------------------------------------------------------------------
+* The held value is a_b v3 at the second sample edge plus g times the
+* follower's lag there (a_b v3 - out), because the buffer pair's charge settles
+* onto C_H after the edge, less what the first sample kept of v1 8 us before
+* (v1 through the sampler and the buffer). The sample switch's own noise on v3
+* is in the first part, so it stands for the sampled kT/C on C_H. The
+* controlled sources form (1 + g) a_b v3 - g out and a copy of v1 for a second
+* line; their gains are set below, once a_b, g and the transfer are measured.
+* No source loads the circuit.
+esum     sum_a  0     v3    0 0
+esumlag  sum    sum_a out   0 0
+eint     di_in  0     v1    0 0
+rint_in  di_in  di_a  1k noisy=0
+tint     di_a   0     di_b  0 z0=1k td=8u
+rint     di_b   0     1k noisy=0
+
+* ------------------------------------------------------------------------------
 * Read error in hold
 * ------------------------------------------------------------------------------
 * A read is out in cycle 5 of the next frame, 6.5 us after the sample edge, so
 * its error is out(t) - a_b v3(t - 6.5 us). The lossless line delays a copy of
-* v3 by that much for .noise, and the controlled source loads nothing. Its gain
-* is set to 2 a_b below, because the matched line halves what it carries.
+* v3 by that much for .noise. Its source's gain is set to 2 a_b below, because
+* the matched line halves what it carries.
 ehold    dl_in  0 v3   0 0
 rline_in dl_in  dl_a   1k noisy=0
 tline    dl_a   0 dl_b 0 z0=1k td=6.5u
@@ -65,13 +83,12 @@ op
 let supply = v(vdd)
 set supply_level = $&supply
 
-* integration: OTA noise at v1, and the AC gain at 10 kHz for comparison
-noise v(v1) ifar dec 40 1 1g
-setplot previous
-write noise_integrate.raw onoise_spectrum
+* integration: the AC gain at 10 kHz for comparison, and v1 to out
 alter ifar ac = 1
 ac lin 1 10k 10k
 write noise_gain_ac.raw v(out) v(v1)
+let through = 2 * mag(v(out) / v(v1))
+set through_gain = $&through
 alter ifar ac = 0
 
 * just after the first sample: clamp open, sample closed, probe C2 + C_H + C_p
@@ -86,9 +103,11 @@ op
 alter iprobe ac = 1
 ac lin 1 100k 100k
 write noise_hold_c.raw v(v3) v(out)
-let follow = 2 * mag(v(out) / v(v3))
+let follow = mag(v(out) / v(v3))
+set follow_gain = $&follow
 alter iprobe ac = 0
-alter ehold gain = $&follow
+let line_gain = 2 * $follow_gain
+alter ehold gain = $&line_gain
 
 * hold: the read error, on a grid fine enough for the delay's ripple where
 * the spectrum holds most of its power
@@ -103,13 +122,47 @@ noise v(out, dl_b) ifar dec 40 20meg 1g
 setplot previous
 write noise_hold_high.raw onoise_spectrum
 
-* gain: two frames at +6 and -6 nA, read in cycle 5 of the frames after them
+* gain: two frames at +6 and -6 nA, read in cycle 5 of the frames after them;
+* g from what v3 moves after each second sample edge against the lag there
 alter ehold gain = 0
 alter rdc = 1e15
 alter vrsts dc = $supply_level
 alter vsamps dc = 0
 option method=gear
 tran 5n 38u 0 5n
-write noise_gain.raw v(out)
+write noise_gain.raw v(out) v(v3)
+meas tran edge_v3_0 find v(v3) at=14.99u
+meas tran edge_out_0 find v(out) at=14.99u
+meas tran read_v3_0 find v(v3) at=21.5u
+meas tran edge_v3_1 find v(v3) at=30.99u
+meas tran edge_out_1 find v(out) at=30.99u
+meas tran read_v3_1 find v(v3) at=37.5u
+let moved = (read_v3_1 - edge_v3_1) - (read_v3_0 - edge_v3_0)
+let lagged = ($follow_gain * edge_v3_1 - edge_out_1) - ($follow_gain * edge_v3_0 - edge_out_0)
+let lag_gain = moved / lagged
+echo "edge_lag_gain = $&lag_gain"
+set lag_level = $&lag_gain
+
+* integration: the read of a sample, (1 + g) a_b v3 - g out against v1 8 us
+* before through the sampler and buffer, for every source of the integration
+* state at once
+alter rdc = 1g
+alter vrsts dc = 0
+alter vsamps dc = $supply_level
+let sum_gain = (1 + $lag_level) * $follow_gain
+let lag_term = -$lag_level
+alter esum gain = $&sum_gain
+alter esumlag gain = $&lag_term
+alter eint gain = $through_gain
+op
+noise v(sum, di_b) ifar dec 40 1 100k
+setplot previous
+write noise_integrate_low.raw onoise_spectrum
+noise v(sum, di_b) ifar lin 1991 100k 20meg
+setplot previous
+write noise_integrate_mid.raw onoise_spectrum
+noise v(sum, di_b) ifar dec 40 20meg 1g
+setplot previous
+write noise_integrate_high.raw onoise_spectrum
 .endc
 .end

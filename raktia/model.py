@@ -68,7 +68,7 @@ def frame(p, current, noise=None):
     v1_first = p.v1_first + slope * (FIRST_SAMPLE - RST_FALL - p.tau)
     lag = -slope * p.tau * (np.exp(-(FIRST_SAMPLE - RST_FALL) / p.tau)
                             - np.exp(-(SECOND_SAMPLE - RST_FALL) / p.tau))
-    dv1 = ramp(p, current, v1_first) + lag + p.v1_drift + noise.get("ota", 0.0)
+    dv1 = ramp(p, current, v1_first) + lag + p.v1_drift
 
     # OTA range
     low, high = p.ota_range
@@ -83,26 +83,26 @@ def frame(p, current, noise=None):
     # Second sample onto C_H, taken hold_lag late as the buffer's input charge
     # settles onto it
     hold_lag = np.interp(p.a_s * dv1, *p.hold_lag)
-    v3 = (v2_first + p.a_s * dv1 * (1 + hold_lag / WINDOW) + p.sample_injection
-          + noise.get("sample", 0.0))
+    v3 = v2_first + p.a_s * dv1 * (1 + hold_lag / WINDOW) + p.sample_injection
 
-    # Buffer into the ADC load, within its range, and the read's error in hold
+    # Buffer into the ADC load, within its range, with the CDS read's noise and
+    # the read's error in hold, both taken at out
     low, high = p.buffer_range
     clipped = clipped | (v3 < low) | (v3 > high)
-    out = np.interp(v3, p.buffer_in, p.buffer_out) + noise.get("hold", 0.0)
+    out = (np.interp(v3, p.buffer_in, p.buffer_out) + noise.get("ota", 0.0)
+           + noise.get("hold", 0.0))
     return out, clipped
 
 
 def noise_draws(p, count, seed=SEED):
-    # Per-sample variances: OTA noise through CDS at v1, kT/C of the clamp on
-    # the island and of the sample on the hold node, and the read's error in
-    # hold, out at the read against v3 at the sample edge. Each is drawn afresh
-    # every frame.
+    # Per-sample variances: the CDS read of the integration state's sources
+    # (OTA, buffer and the sample switch's kT/C, with the follower's lag at the
+    # sample edge) and the read's error in hold, both at out, and the clamp's
+    # kT/C on the island. Each is drawn afresh every frame.
     kt = noise.BOLTZMANN * p.kelvin
     variances = {
         "ota":    p.ota_noise,
         "clamp":  kt / p.c_island,
-        "sample": kt / p.c_hold,
         "hold":   p.hold_noise,
     }
     generator = np.random.default_rng(seed)
@@ -206,7 +206,7 @@ def describe(p):
 def describe_noise(p, gain):
     _, variances = noise_draws(p, 1)
     share = 2 * BAND[1] / FRAME_RATE
-    transfer = {"ota": p.a_s * p.a_b, "clamp": p.a_b, "sample": p.a_b, "hold": 1.0}
+    transfer = {"ota": 1.0, "clamp": p.a_b, "hold": 1.0}
     for name, variance in variances.items():
         in_band = np.sqrt(variance * share) * transfer[name]
         print(f"  noise {name:8s} {np.sqrt(variance) * 1e6:8.1f} uV a sample at its node, "

@@ -18,6 +18,7 @@ PROBE_FREQ = 100e3
 GAIN_READS = (21.5e-6, 37.5e-6)
 GAIN_INPUT = 6e-9
 HOLD_PIECES = ("noise_hold_low.raw", "noise_hold_mid.raw", "noise_hold_high.raw")
+INTEGRATE_PIECES = ("noise_integrate_low.raw", "noise_integrate_mid.raw", "noise_integrate_high.raw")
 
 
 def spectrum(folder, name):
@@ -81,17 +82,22 @@ def joined(folder, names):
 
 
 def spectra(folder):
-    """Noise power densities of the continuous terms, each at its own node.
+    """Noise power densities at out of the two continuous terms.
 
-    The OTA's at v1 is weighted by the CDS difference of two samples WINDOW
-    apart. The hold term is the read error out(t) - a_b v3(t - HOLD_READ) in
-    the hold state, from one .noise run, so that every source of the buffer
-    and the bias lines reaches it once with its own phase at both nodes.
+    The CDS read is (1 + g) a_b v3 - g out at the second sample edge against
+    v1 WINDOW before through the sampler and buffer, in the integration state;
+    g carries the follower's lag at the edge, which settles onto C_H, and the
+    sample switch's noise on v3 stands for its sampled kT/C. The hold term is
+    the read error out(t) - a_b v3(t - HOLD_READ) in the hold state. Each comes
+    from one .noise run, so that every source reaches it once with its own
+    phase at both nodes.
     """
-    frequency, density = spectrum(folder, "noise_integrate.raw")
-    ota = (frequency, density**2 * 4 * np.sin(np.pi * frequency * WINDOW) ** 2)
-    frequency, density = joined(folder, HOLD_PIECES)
-    return {"ota": ota, "hold": (frequency, density**2)}
+    return {"ota": power_spectrum(folder, INTEGRATE_PIECES), "hold": power_spectrum(folder, HOLD_PIECES)}
+
+
+def power_spectrum(folder, names):
+    frequency, density = joined(folder, names)
+    return frequency, density**2
 
 
 def transient_gain(folder):
@@ -111,28 +117,25 @@ def terms(folder, temp):
     # Conversion gain from the bench's own transient. The AC gain at 10 kHz
     # reads 5 to 6% lower, because the second sample lands late on C_H.
     gain = transient_gain(folder)
-    v_out, v_one = single_point(folder, "noise_gain_ac.raw", "v(out)", "v(v1)")
+    (v_out,) = single_point(folder, "noise_gain_ac.raw", "v(out)")
     ac_gain = WINDOW * 2 * np.pi * GAIN_FREQ * abs(v_out)
-    transfer = abs(v_out / v_one)
 
-    # OTA noise at v1 through CDS, then the sampler and buffer
+    # Sources of the integration state through CDS to the held value
     densities = spectra(folder)
-    frequency, power = densities["ota"]
-    ota = folded(frequency, transfer**2 * power)
+    ota = folded(*densities["ota"])
 
-    # Sampled kT/C at the clamp and sample edges, through the buffer
+    # Sampled kT/C at the clamp edge, through the buffer. The sample switch's
+    # is part of the CDS read.
     held, buffered = single_point(folder, "noise_hold_c.raw", "v(v3)", "v(out)")
     buffer_gain = abs(buffered / held)
     clamp_c = capacitance(folder, "noise_clamp_c.raw")
     hold_c = capacitance(folder, "noise_hold_c.raw")
     clamp = sampled(kt / clamp_c * buffer_gain**2)
-    sample = sampled(kt / hold_c * buffer_gain**2)
 
     # Read error in hold
     hold = folded(*densities["hold"])
 
-    variances = {"OTA after CDS": ota, "kT/C clamp": clamp, "kT/C sample": sample,
-                 "hold read error": hold}
+    variances = {"CDS read": ota, "kT/C clamp": clamp, "hold read error": hold}
     total = np.sqrt(sum(variances.values()))
     return {"terms": variances, "total": total, "gain": gain, "ac_gain": ac_gain,
             "inoise_pa": total / gain * 1e12, "clamp_c": clamp_c, "hold_c": hold_c,

@@ -36,32 +36,26 @@ def bench(folder, gain=48e6, c1=160e-15, transfer=0.95, ota=100e-9, ota_corner=1
     ac_point(folder / "noise_clamp_c.raw", noise.PROBE_FREQ, **{"v(v3)": 1 / (1j * omega * clamp_c)})
     held = 1 / (1j * omega * hold_c)
     ac_point(folder / "noise_hold_c.raw", noise.PROBE_FREQ, **{"v(v3)": held, "v(out)": held * buffer_gain})
-    write_raw(folder / "noise_integrate.raw", {"frequency": FREQUENCY, "onoise_spectrum": flat(ota, ota_corner)},
-              plot="Noise Spectral Density Curves")
 
-    # The hold spectrum in three sweeps, as the bench runs it
+    # Both spectra in three sweeps, as the bench runs them
     edges = [0, np.searchsorted(FREQUENCY, 1e5), np.searchsorted(FREQUENCY, 2e7), FREQUENCY.size]
-    for name, low, high in zip(noise.HOLD_PIECES, edges[:-1], edges[1:]):
-        piece = slice(max(low - 1, 0), high)
-        write_raw(folder / name, {"frequency": FREQUENCY[piece], "onoise_spectrum": hold[piece]},
-                  plot="Noise Spectral Density Curves")
+    for names, density in ((noise.INTEGRATE_PIECES, flat(ota, ota_corner)), (noise.HOLD_PIECES, hold)):
+        for name, low, high in zip(names, edges[:-1], edges[1:]):
+            piece = slice(max(low - 1, 0), high)
+            write_raw(folder / name, {"frequency": FREQUENCY[piece], "onoise_spectrum": density[piece]},
+                      plot="Noise Spectral Density Curves")
 
 
-def sine_integral(low, high, delay):
-    # Integral of 4 sin^2(pi f delay) from low to high
-    primitive = lambda f: 2 * f - np.sin(2 * np.pi * f * delay) / (np.pi * delay)
-    return primitive(high) - primitive(low)
-
-
-def expected(gain=48e6, transfer=0.95, ota=100e-9, ota_corner=1e6, hold=20e-9, hold_corner=1e6,
-             clamp_c=2.1e-12, hold_c=80e-15, buffer_gain=0.99):
-    window = noise.WINDOW
+def white_folded(density, corner):
     low, high = noise.BAND
-    ota_term = transfer**2 * ota**2 * (sine_integral(low, high, window)
-                                       + FOLD * sine_integral(noise.FRAME_RATE / 2, ota_corner, window))
-    sampled = (KT / clamp_c + KT / hold_c) * buffer_gain**2 * FOLD
-    hold_term = hold**2 * ((high - low) + FOLD * (hold_corner - noise.FRAME_RATE / 2))
-    return np.sqrt(ota_term + sampled + hold_term) / gain * 1e12
+    return density**2 * ((high - low) + FOLD * (corner - noise.FRAME_RATE / 2))
+
+
+def expected(gain=48e6, ota=100e-9, ota_corner=1e6, hold=20e-9, hold_corner=1e6, clamp_c=2.1e-12,
+             buffer_gain=0.99):
+    sampled = KT / clamp_c * buffer_gain**2 * FOLD
+    total = white_folded(ota, ota_corner) + sampled + white_folded(hold, hold_corner)
+    return np.sqrt(total) / gain * 1e12
 
 
 @pytest.fixture(autouse=True)
@@ -86,7 +80,7 @@ def test_gain_is_the_transient_one(tmp_path):
     # The AC point says 50 MOhm with C1 at 152 fF, the transient 40 MOhm
     bench(tmp_path, gain=40e6, c1=152e-15, transfer=1.0)
     figure = noise.measure(tmp_path)["inoise_pa"]
-    assert figure == pytest.approx(expected(gain=40e6, transfer=1.0), rel=0.01)
+    assert figure == pytest.approx(expected(gain=40e6), rel=0.01)
 
 
 def test_rising_output_fails(tmp_path):
@@ -128,12 +122,13 @@ def test_hold_sweeps_must_continue(tmp_path, capsys):
     assert name in capsys.readouterr().err
 
 
-def test_cds_removes_low_frequency_noise(tmp_path):
-    bench(tmp_path, ota=1e-6, ota_corner=1e3, hold=flat(0.0, 1e6))
-    low = noise.measure(tmp_path)["inoise_pa"]
+def test_integration_read_counts_once(tmp_path):
+    bench(tmp_path, ota=400e-9, hold=flat(0.0, 1e6))
+    figure = noise.measure(tmp_path)["inoise_pa"]
+    assert figure == pytest.approx(expected(ota=400e-9, hold=0.0), rel=0.01)
     bench(tmp_path, ota=0.0, hold=flat(0.0, 1e6))
     floor = noise.measure(tmp_path)["inoise_pa"]
-    assert low < 1.05 * floor
+    assert figure > 1.5 * floor
 
 
 def test_missing_record_fails(tmp_path, capsys):
@@ -145,7 +140,7 @@ def test_missing_record_fails(tmp_path, capsys):
 
 def test_garbled_record_fails(tmp_path):
     bench(tmp_path)
-    (tmp_path / "noise_integrate.raw").write_bytes(b"Title: nothing useful\nBinary:\n\x00\x01")
+    (tmp_path / noise.INTEGRATE_PIECES[0]).write_bytes(b"Title: nothing useful\nBinary:\n\x00\x01")
     assert noise.main(["noise", str(tmp_path)]) != 0
 
 

@@ -114,11 +114,13 @@ def test_band_rms_needs_a_bin_in_band():
         model.band_rms(np.zeros(16))
 
 
-def test_sample_kt_c_reaches_the_input():
-    p = ideal(c_hold=40e-15)
+def test_read_noise_reaches_the_input():
+    # The CDS read's variance at out (the sample's kT/C among it) and the
+    # clamp's kT/C on the island
+    p = ideal(ota_noise=(300e-6) ** 2)
     reading, _, gain = model.record(p, 0.0, 65536)
     kt = noise.BOLTZMANN * p.kelvin
-    expected = np.sqrt(kt / p.c_hold + kt / p.c_island) / (gain * 1e6)
+    expected = np.sqrt(p.ota_noise + kt / p.c_island) / (gain * 1e6)
     expected *= np.sqrt(2 * (model.BAND[1] - model.BAND[0]) / model.FRAME_RATE)
     assert model.band_rms(reading) == pytest.approx(expected, rel=0.05)
 
