@@ -21,7 +21,7 @@ PLOT_PY ?= $(PYTHON_EXE)
 # interpreter comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup sim noise logic logic-check flow test signoff layout extract model datasheet schematic datasheet-record clean
+.PHONY: all setup sim noise noise-check logic logic-check flow test signoff layout extract model datasheet schematic datasheet-record clean
 
 all: logic test
 
@@ -48,6 +48,16 @@ noise: setup
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 	@cat $(RUNS).noise/spec/noise/$(CORNER)/post.log
 	$(PYTHON) scripts/plots/noise_terms.py $(RUNS).noise/spec/noise/$(CORNER) doc/figures/noise_$(CORNER).png $(CORNER)
+
+# The transient check of the estimator's transfers, outside CI. It fails unless
+# every case lies within 20% of the estimator. The crossing ss, 1.62 V, 70 C:
+#   make noise-check CORNER=ss_0C AT="--at vdd=1.62 --at temp=70"
+AT ?=
+
+noise-check: setup
+	signoff sim $(CONFIG) noisecheck --corner $(CORNER) $(AT); \
+	  status=$$?; cat $(RUNS).noisecheck/spec/noisecheck/*/command.log; exit $$status
+	grep -qx 'within = 1' $(RUNS).noisecheck/spec/noisecheck/*/command.log
 
 # ------------------------------------------------------------------------------
 # Phase sequencer

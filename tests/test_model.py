@@ -114,6 +114,53 @@ def test_band_rms_needs_a_bin_in_band():
         model.band_rms(np.zeros(16))
 
 
+# Bands of a synthetic continuous process: one-sided density and line count.
+# The white part and the part above half the frame rate span whole half-zones,
+# so that their lines alias evenly across the first zone.
+FOLD_BANDS = [
+    (0.0,     500e3,    1.0,  8000),
+    (93.75e3, 156.25e3, 5.0,  3000),
+    (10.0,    400.0,    20.0, 500),
+]
+FOLD_FRAMES = 8192
+
+
+def sampled_process(seed=11):
+    # A sum of cosines at stratified random frequencies and random phases,
+    # evaluated at the frame times
+    generator = np.random.default_rng(seed)
+    times = np.arange(FOLD_FRAMES) / model.FRAME_RATE
+    reading = np.zeros(FOLD_FRAMES)
+    for low, high, density, count in FOLD_BANDS:
+        frequency = low + (np.arange(count) + generator.random(count)) * (high - low) / count
+        phase = generator.uniform(0.0, 2 * np.pi, count)
+        amplitude = np.sqrt(2 * density * (high - low) / count)
+        for start in range(0, count, 500):
+            part = slice(start, start + 500)
+            reading += amplitude * np.cos(2 * np.pi * np.outer(times, frequency[part]) + phase[part]).sum(axis=1)
+    return reading
+
+
+def fold_spectrum():
+    frequency = np.arange(0.5, 500e3 + 1.0, 1.0)
+    power = np.zeros_like(frequency)
+    for low, high, density, _ in FOLD_BANDS:
+        power[(frequency >= low) & (frequency < high)] += density
+    return frequency, power
+
+
+def test_fold_matches_a_long_record_of_the_model():
+    expected = np.sqrt(noise.folded(*fold_spectrum()))
+    assert model.band_rms(sampled_process()) == pytest.approx(expected, rel=0.15)
+
+
+def test_fold_check_fails_a_factor_two():
+    frequency, power = fold_spectrum()
+    reading = model.band_rms(sampled_process())
+    for factor in (0.5, 2.0):
+        assert reading != pytest.approx(np.sqrt(factor * noise.folded(frequency, power)), rel=0.15)
+
+
 def test_sample_kt_c_reaches_the_input():
     p = ideal(c_hold=40e-15)
     reading, _, gain = model.record(p, 0.0, 65536)

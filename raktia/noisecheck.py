@@ -1,0 +1,432 @@
+# ------------------------------------------------------------------------------
+# noisecheck.py    transient check of the noise estimator's transfers
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from raktia import blocks, frames, noise, raw
+
+ROOT  = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches/noisecheck"
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+# The PWL sources and the transient share one step, which keeps 20 MHz, the top
+# of the hold error's power, at 0.94 of the sources' low-frequency density.
+STEP       = 5e-9
+RUNS       = 8
+RUN_FRAMES = 17
+PARALLEL   = 4
+SEED       = 20240
+MINUTES    = 40
+TIMING     = frames.Timing(0.0)
+TOLERANCE  = 0.2
+EDGE_LEAD  = 10e-9
+
+# Both sources stand this many times above the densities of the devices they
+# stand for, so that the readings lie far above the transient's own error.
+SCALE      = 10.0
+GAMMA      = 2 / 3
+WHITE_BAND = (100e3, 1e6)
+
+CASES = {
+    "inp":  {"inp": True,  "tail": False},
+    "tail": {"inp": False, "tail": True},
+    "both": {"inp": True,  "tail": True},
+}
+CLEAN = "clean"
+FLOOR = "floor"
+
+HOLD_PIECES = ("check_tail_low.raw", "check_tail_mid.raw", "check_tail_high.raw")
+FAILED      = r"^\s*error|error:|doAnalyses|singular matrix|simulation aborted|timestep too small"
+
+
+class CheckError(raw.MeasureError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def buffer_copy(netlist):
+    # ngspice cannot reach a subcircuit's inner net from the bench, so the
+    # bench copy of the buffer brings tail out as a sixth port.
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+buffer\s+in\s+out\s+vbn\s+vdd\s+vss\s*\n(.*?)^\.ends\s+buffer\s*$",
+                      text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise CheckError(f"{netlist}: no subcircuit buffer with ports in out vbn vdd vss")
+    body = match.group(1)
+    if not re.search(r"^\S+\s+.*\btail\b", body, re.MULTILINE):
+        raise CheckError(f"{netlist}: the buffer has no net tail")
+    return ("* bench copy of buffer with its tail net as a port, for the noise check\n"
+            ".subckt buffer_tail in out vbn vdd vss tail\n" + body + ".ends buffer_tail\n")
+
+
+def compose(template, folder, header, netlist, replace=None):
+    body = blocks.inline(DECKS / template)
+    lines = [body[0], f".include {header}", f".include {netlist}"] + body[1:]
+    text = "\n".join(lines) + "\n"
+    for key, value in (replace or {}).items():
+        text = text.replace(key, value)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "buffer_tail.spice").write_text(buffer_copy(netlist))
+    deck = folder / template
+    deck.write_text(text)
+    return deck
+
+
+def pwl_line(name, nodes, values):
+    if values is None:
+        return f"{name} {nodes} 0\n"
+    times = np.arange(values.size) * STEP
+    pairs = [f"{t:.6e} {v:.6e}" for t, v in zip(times, values)]
+    rows = ["+ " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return f"{name} {nodes} pwl(\n" + "\n".join(rows) + "\n+ )\n"
+
+
+def stop_time():
+    return TIMING.read_time(RUN_FRAMES - 1) + 0.5 * frames.CYCLE
+
+
+def simulate(folder, deck, minutes=MINUTES):
+    started = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"{folder / deck.name}: ngspice ran past {minutes} minutes") from None
+    log = result.stdout + result.stderr
+    (folder / deck.with_suffix(".log").name).write_text(log)
+    failed = [line for line in log.splitlines() if re.search(FAILED, line, re.IGNORECASE)]
+    if result.returncode != 0 or failed:
+        detail = failed[0].strip() if failed else f"exit code {result.returncode}"
+        raise CheckError(f"{folder / deck.with_suffix('.log').name}: ngspice failed ({detail})")
+    return log, time.monotonic() - started
+
+
+# ------------------------------------------------------------------------------
+# Estimator side
+# ------------------------------------------------------------------------------
+
+def sinc4(frequency):
+    # One-sided density of a linear PWL through white points is 2 sigma^2 T
+    # sinc^4(f T): the triangle's transform squared, not sinc^2 (a staircase).
+    return np.sinc(frequency * STEP) ** 4
+
+
+def printed(log, name, path):
+    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if len(values) != 1:
+        raise CheckError(f"{path}: no single value of {name}")
+    value = float(values[0])
+    if not np.isfinite(value) or value <= 0:
+        raise CheckError(f"{path}: {name} = {values[0]} is not a positive number")
+    return value
+
+
+def joined(folder, names, *vectors):
+    frequency, waves = None, None
+    for name in names:
+        record = raw.Record(folder / name)
+        more = np.real(record.vector("frequency")).astype(float)
+        more_waves = [record.vector(vector) for vector in vectors]
+        if frequency is None:
+            frequency, waves = more, more_waves
+            continue
+        keep = more > frequency[-1] * (1 + 1e-9)
+        if more[0] > frequency[-1] * (1 + 1e-9) or not np.any(keep):
+            raise CheckError(f"{folder / name}: does not continue the sweep at {frequency[-1]:.4g} Hz")
+        frequency = np.concatenate([frequency, more[keep]])
+        waves = [np.concatenate([wave, add[keep]]) for wave, add in zip(waves, more_waves)]
+    if np.any(np.diff(frequency) <= 0):
+        raise CheckError(f"{folder}: frequency vector is not increasing")
+    return frequency, waves
+
+
+def fine_grid():
+    return np.concatenate([np.logspace(0, 4, 401)[:-1], np.arange(1e4, 1e9 + 1, 1e3)])
+
+
+def transfers(folder, header, netlist, temp):
+    deck = compose("transfer.sp", folder, header, netlist)
+    log, seconds = simulate(folder, deck)
+    return read_transfers(folder, log, temp, seconds)
+
+
+def read_transfers(folder, log, temp, seconds):
+    kt = noise.BOLTZMANN * (temp + 273.15)
+
+    # Densities of the devices the sources stand for
+    record = raw.Record(folder / "check_inp_noise.raw")
+    frequency = record.real("frequency")
+    referred = record.real("inoise_spectrum")
+    white = (frequency >= WHITE_BAND[0]) & (frequency <= WHITE_BAND[1])
+    ota_density = float(np.median(referred[white]))
+    tail_gm = printed(log, "tail_gm", folder / "transfer.log")
+    tail_density = np.sqrt(4 * kt * GAMMA * tail_gm)
+
+    # vinj to v1 in the integration state, then CDS and v1 to out at 10 kHz as
+    # the estimator takes it
+    record = raw.Record(folder / "check_inp_ac.raw")
+    inp_frequency = record.real("frequency")
+    to_v1 = np.abs(record.vector("v(v1)")) ** 2
+    to_v3 = np.abs(record.vector("v(v3)")) ** 2
+    v_out, v_one = noise.single_point(folder, "check_gain_ac.raw", "v(out)", "v(v1)")
+    ac_gain = noise.WINDOW * 2 * np.pi * noise.GAIN_FREQ * abs(v_out)
+    transfer = abs(v_out / v_one)
+    held, buffered = noise.single_point(folder, "check_hold_c.raw", "v(v3)", "v(out)")
+    buffer_gain = abs(buffered / held)
+
+    # itail to out(t) - a_b v3(t - 6.5 us) in hold
+    tail_frequency, (out, delayed) = joined(folder, HOLD_PIECES, "v(out)", "v(dl_b)")
+    to_read = np.abs(out - delayed) ** 2
+
+    return {"ota_density": ota_density, "tail_gm": tail_gm, "tail_density": tail_density,
+            "inp_frequency": inp_frequency, "to_v1": to_v1, "to_v3": to_v3, "transfer": transfer,
+            "buffer_gain": buffer_gain, "ac_gain": ac_gain,
+            "tail_frequency": tail_frequency, "to_read": to_read, "seconds": seconds, "folder": folder}
+
+
+def estimated(t, inp_density, tail_density):
+    # Per-sample variances, unfolded, of the injected sources at the read
+    cds = lambda f: 4 * np.sin(np.pi * f * noise.WINDOW) ** 2
+    grid = fine_grid()
+    to_v1 = np.exp(np.interp(np.log(grid), np.log(t["inp_frequency"]), np.log(t["to_v1"])))
+    to_v3 = np.exp(np.interp(np.log(grid), np.log(t["inp_frequency"]), np.log(t["to_v3"])))
+    source = inp_density**2 * sinc4(grid)
+    inp = float(np.trapezoid(to_v1 * cds(grid) * t["transfer"] ** 2 * source, grid))
+
+    # The same on the noise bench's own grid (dec 40), where sin^2 is sampled
+    # far more coarsely than its 125 kHz period above a few MHz
+    coarse = np.logspace(0, 9, 361)
+    coarse_v1 = np.exp(np.interp(np.log(coarse), np.log(t["inp_frequency"]), np.log(t["to_v1"])))
+    inp_coarse = float(np.trapezoid(coarse_v1 * cds(coarse) * t["transfer"] ** 2
+                                    * inp_density**2 * sinc4(coarse), coarse))
+
+    # v3 tracking v1 at each frequency, then a_b in hold
+    inp_tracked = float(np.trapezoid(to_v3 * cds(grid) * t["buffer_gain"] ** 2 * source, grid))
+
+    frequency = t["tail_frequency"]
+    tail = float(np.trapezoid(t["to_read"] * tail_density**2 * sinc4(frequency), frequency))
+    return {"inp": inp, "tail": tail, "both": inp + tail,
+            "inp_coarse": inp_coarse, "inp_tracked": inp_tracked}
+
+
+# ------------------------------------------------------------------------------
+# Transient side
+# ------------------------------------------------------------------------------
+
+def seeded(density, seed):
+    # Points T apart with sigma = density / sqrt(2 T) give a one-sided density
+    # of density^2 sinc^4(f T) between them
+    count = int(np.ceil(stop_time() / STEP)) + 2
+    sigma = density / np.sqrt(2 * STEP)
+    return np.random.default_rng(seed).normal(0.0, sigma, count)
+
+
+def prepare(folder, header, netlist, name, inp, tail, breakpoints=True):
+    folder.mkdir(parents=True, exist_ok=True)
+    zeros = np.zeros(int(np.ceil(stop_time() / STEP)) + 2) if breakpoints else None
+    text = (pwl_line("vinj", "inr inp", inp if inp is not None else zeros)
+            + pwl_line("itail", "tail 0", tail if tail is not None else zeros))
+    (folder / "sources.spice").write_text(text)
+    replace = {"$STEP": f"{STEP:.6g}", "$STOP": f"{stop_time():.9g}"}
+    return name, folder, compose("frames.sp", folder, header, netlist, replace)
+
+
+def readings(folder):
+    # out at each read, and v3 and out just before the sample edge it holds
+    record = raw.Record(folder / "frames.raw")
+    reads = [TIMING.read_time(frame) for frame in range(RUN_FRAMES)]
+    edges = [TIMING.hold_start(frame) - EDGE_LEAD for frame in range(RUN_FRAMES)]
+    time_axis = record.time(reads[-1], "the last read")
+    out = record.real("v(out)")
+    return {"read": raw.sample(time_axis, out, reads),
+            "clamp": raw.sample(time_axis, record.real("v(vclamp)"), reads),
+            "v3_edge": raw.sample(time_axis, record.real("v(v3)"), edges),
+            "out_edge": raw.sample(time_axis, out, edges)}
+
+
+def run_names(cases):
+    return [CLEAN, FLOOR] + [f"{case}_{run}" for case in cases for run in range(RUNS)]
+
+
+def transient(folder, header, netlist, densities, cases):
+    jobs = [prepare(folder / CLEAN, header, netlist, CLEAN, None, None),
+            prepare(folder / FLOOR, header, netlist, FLOOR, None, None, breakpoints=False)]
+    for case in cases:
+        for run in range(RUNS):
+            inp = seeded(densities["inp"], [SEED, run, 0]) if CASES[case]["inp"] else None
+            tail = seeded(densities["tail"], [SEED, run, 1]) if CASES[case]["tail"] else None
+            jobs.append(prepare(folder / f"{case}_{run}", header, netlist, f"{case}_{run}", inp, tail))
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        done = list(pool.map(lambda job: (job[0], simulate(job[1], job[2])[1]), jobs))
+    return dict(done)
+
+
+def collect(folder, cases):
+    # Deviations from the noiseless run, frame 0 of every run dropped
+    values = {name: readings(folder / name) for name in run_names(cases)}
+    kept = slice(1, RUN_FRAMES)
+    clean = values[CLEAN]
+    deviations = {}
+    for case in cases:
+        deviations[case] = {key: np.concatenate([values[f"{case}_{run}"][key][kept] - clean[key][kept]
+                                                 for run in range(RUNS)])
+                            for key in ("read", "v3_edge", "out_edge")}
+    floor = values[FLOOR]["read"][kept] - clean["read"][kept]
+    return deviations, floor, clean["read"][kept]
+
+
+def edge_split(t, deviation):
+    # The read against a_b v3 just before the sample edge, and what the hold
+    # adds after it, fitted to the follower's lag at the edge (a_b v3 - out)
+    before = t["buffer_gain"] * deviation["v3_edge"]
+    after = deviation["read"] - before
+    lag = before - deviation["out_edge"]
+    gain = float(np.dot(lag, after) / np.dot(lag, lag))
+    fit = 1 - np.var(after - gain * lag) / np.var(after)
+    return before, after, gain, fit
+
+
+def lag_corrected(t, density, gain):
+    # The inp case with the held value taken as a_b v3 + gain (a_b v3 - out)
+    # at the second sample and a_b v3 at the first, from the tracking AC
+    record = raw.Record(t["folder"] / "check_inp_ac.raw")
+    frequency = record.real("frequency")
+    v3 = record.vector("v(v3)")
+    out = record.vector("v(out)")
+    held = (1 + gain) * t["buffer_gain"] * v3 - gain * out
+    first = t["buffer_gain"] * v3 * np.exp(-2j * np.pi * frequency * noise.WINDOW)
+    power = np.abs(held - first) ** 2
+    grid = fine_grid()
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(power)))
+    return float(np.trapezoid(power * density**2 * sinc4(grid), grid))
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def conditions(temp):
+    return (f"{os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_VDD', '?')} V, {temp:g} C")
+
+
+def report(folder, t, densities, cases, seconds):
+    estimate = estimated(t, densities["inp"], densities["tail"])
+    deviations, floor, clean = collect(folder, cases)
+    frames_used = RUNS * (RUN_FRAMES - 1)
+    print(f"  transient: {RUNS} runs of {RUN_FRAMES} frames, the first dropped, {frames_used} frames a case")
+    print(f"  noiseless readings          {np.mean(clean) * 1e3:9.4f} mV mean, "
+          f"{np.std(clean, ddof=1) * 1e6:8.2f} uV rms frame to frame")
+    print(f"  floor (no PWL breakpoints)  {np.sqrt(np.mean(floor**2)) * 1e6:8.2f} uV rms against the noiseless run")
+
+    figures = {}
+    for case in cases:
+        reading = deviations[case]["read"]
+        measured = float(np.var(reading, ddof=1))
+        expected = estimate[case]
+        ratio = measured / expected
+        print(f"  {case:5s} transient {np.sqrt(measured) * 1e6:8.2f} uV rms, estimator {np.sqrt(expected) * 1e6:8.2f} uV rms "
+              f"at out; variance ratio {ratio:.3f} over {reading.size} frames "
+              f"({np.sqrt(measured) / t['ac_gain'] * 1e12:.2f} against {np.sqrt(expected) / t['ac_gain'] * 1e12:.2f} pA "
+              f"at the AC gain)")
+        before, after, gain, fit = edge_split(t, deviations[case])
+        print(f"        a_b v3 before the edge {np.std(before, ddof=1) * 1e6:8.2f} uV rms, "
+              f"change after it {np.std(after, ddof=1) * 1e6:8.2f} uV rms "
+              f"(correlation {np.corrcoef(before, after)[0, 1]:+.2f}); "
+              f"change {gain:.3f} times a_b v3 - out at the edge, R^2 {fit:.3f}")
+        figures[f"{case}_ratio"] = ratio
+        figures[f"{case}_transient_uv2"] = measured * 1e12
+        figures[f"{case}_estimate_uv2"] = expected * 1e12
+        if case == "inp":
+            corrected = lag_corrected(t, densities["inp"], gain)
+            print(f"        estimator on the noise bench's dec 40 grid {np.sqrt(estimate['inp_coarse']) * 1e6:.2f} uV rms, "
+                  f"with v3/v1 at each frequency and a_b {np.sqrt(estimate['inp_tracked']) * 1e6:.2f} uV rms, "
+                  f"with the edge's lag term {np.sqrt(corrected) * 1e6:.2f} uV rms "
+                  f"(variance ratio {measured / corrected:.3f})")
+            figures["inp_lag_ratio"] = measured / corrected
+
+    if seconds:
+        spent = list(seconds.values())
+        print(f"  transient runs {min(spent):.0f} to {max(spent):.0f} s each, {sum(spent) / 60:.1f} CPU minutes, "
+              f"{PARALLEL} at once")
+    print("estimator side from AC of the bench; transient with seeded sources only, devices silent")
+    figures["frames"] = frames_used
+    figures["within"] = float(max(abs(figures[f"{case}_ratio"] - 1) for case in cases) <= TOLERANCE)
+    return figures
+
+
+def describe(t, densities, temp):
+    print(f"noise check at {conditions(temp)}")
+    print(f"  OTA input-referred density  {t['ota_density'] * 1e9:8.2f} nV/rtHz "
+          f"(.noise estimate, median over {WHITE_BAND[0] / 1e3:g} kHz to {WHITE_BAND[1] / 1e6:g} MHz)")
+    print(f"  tail device gm              {t['tail_gm'] * 1e6:8.2f} uS, "
+          f"sqrt(4kT gamma gm) {t['tail_density'] * 1e12:.4f} pA/rtHz at gamma {GAMMA:.3f}")
+    print(f"  injected at {SCALE:g} times those: vinj {densities['inp'] * 1e9:.2f} nV/rtHz, "
+          f"itail {densities['tail'] * 1e12:.3f} pA/rtHz, linear PWL at {STEP * 1e9:g} ns")
+    print(f"  v1 to out at 10 kHz {t['transfer']:.4f}, a_b {t['buffer_gain']:.4f}, "
+          f"AC gain {t['ac_gain'] * 1e-6:.2f} MOhm")
+    if np.isfinite(t["seconds"]):
+        print(f"  transfer run                {t['seconds']:8.1f} s")
+
+
+def setting():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not np.isfinite(temp):
+        raise CheckError("SIGNOFF_TEMP is not set")
+    cases = os.environ.get("RAKTIA_NOISECHECK_CASES", "inp,tail").split(",")
+    if unknown := [case for case in cases if case not in CASES]:
+        raise CheckError(f"no case {', '.join(unknown)}; the cases are {', '.join(CASES)}")
+    return header, netlist, temp, cases
+
+
+def bench(folder):
+    folder = Path(folder)
+    header, netlist, temp, cases = setting()
+    started = time.monotonic()
+    t = transfers(folder / "transfer", header, netlist, temp)
+    densities = {"inp": SCALE * t["ota_density"], "tail": SCALE * t["tail_density"]}
+    describe(t, densities, temp)
+    seconds = transient(folder, header, netlist, densities, cases)
+    figures = report(folder, t, densities, cases, seconds)
+    print(f"  whole check {(time.monotonic() - started) / 60:.1f} minutes")
+    return figures
+
+
+def reread(folder):
+    # The report of a finished check from its run folder, without simulating
+    folder = Path(folder)
+    found = re.search(r"^\.temp\s+(\S+)", (folder / "header.spice").read_text(), re.MULTILINE)
+    if not found:
+        raise CheckError(f"{folder / 'header.spice'}: no .temp line")
+    temp = float(found.group(1))
+    cases = [case for case in CASES if (folder / f"{case}_0").is_dir()]
+    t = read_transfers(folder / "transfer", (folder / "transfer/transfer.log").read_text(), temp, float("nan"))
+    densities = {"inp": SCALE * t["ota_density"], "tail": SCALE * t["tail_density"]}
+    describe(t, densities, temp)
+    return report(folder, t, densities, cases, {})
+
+
+def main(argv=None):
+    argv = sys.argv if argv is None else argv
+    if len(argv) > 2 and argv[1] == "report":
+        return raw.main("noisecheck", reread, [argv[0], argv[2]])
+    return raw.main("noisecheck", bench, [argv[0]])
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
