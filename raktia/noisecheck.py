@@ -301,6 +301,14 @@ def edge_split(t, deviation):
     return before, after, gain, fit
 
 
+def edge_state(deviation, after):
+    # The change after the edge fitted to v3 and out at the edge together
+    state = np.vstack([deviation["v3_edge"], deviation["out_edge"]]).T
+    weights, *_ = np.linalg.lstsq(state, after, rcond=None)
+    rest = after - state @ weights
+    return weights, 1 - np.var(rest) / np.var(after), float(np.std(rest, ddof=1))
+
+
 def lag_corrected(t, density, gain):
     # The inp case with the held value taken as a_b v3 + gain (a_b v3 - out)
     # at the second sample and a_b v3 at the first, from the tracking AC
@@ -348,6 +356,9 @@ def report(folder, t, densities, cases, seconds):
               f"change after it {np.std(after, ddof=1) * 1e6:8.2f} uV rms "
               f"(correlation {np.corrcoef(before, after)[0, 1]:+.2f}); "
               f"change {gain:.3f} times a_b v3 - out at the edge, R^2 {fit:.3f}")
+        weights, joint, rest = edge_state(deviations[case], after)
+        print(f"        change {weights[0]:+.3f} v3 {weights[1]:+.3f} out at the edge, R^2 {joint:.3f}, "
+              f"{rest * 1e6:.2f} uV rms left")
         figures[f"{case}_ratio"] = ratio
         figures[f"{case}_transient_uv2"] = measured * 1e12
         figures[f"{case}_estimate_uv2"] = expected * 1e12
