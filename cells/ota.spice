@@ -13,24 +13,17 @@
 * The NMOS tail sets the current of every inverter. The sense inverter has its
 * gate on inp (vref) and drives the PMOS tail, so the rails settle where a unit
 * trips at vref and each inverter carries its share by width at every corner.
-* The servo loop (sg, PMOS tail, rails, sense inverter) has some 70 dB of gain,
-* because the NMOS tail fixes the rails' current; with 0.2 pF from sg to vss it
-* crossed near 6 MHz with 14 to 28 degrees, against the rails' own pole. xcsg
-* now runs from sg to nbot, which moves with ptop, so it acts as a Miller
-* capacitor around the PMOS tail and splits the two poles: 66 to 76 degrees.
-* The servo's output sg and the PMOS tail's gate sgt are ports of their own,
-* which the core joins, so that the stability bench can probe the servo loop
-* between them as it probes the integrator's loops at inn.
-* vref is 0.64 V. The rails sit at vref - V_GS,n and vref + V_SG,p, so vref
-* shares the headroom between the tails: at ss, 1.62 V, 0 C the PMOS tail keeps
-* 75 mV and the NMOS tail 130 mV in every draw, and at ff, 1.62 V, 70 C ptop
-* stands 40 mV higher than at 0.60 V, which keeps the output window up to
-* vpre + 0.43 V (note "Crossings beyond the four corners").
+* xcsg runs from sg to nbot, which moves with ptop, so it acts as a Miller
+* capacitor around the PMOS tail and splits the servo loop's two poles. sg and
+* the PMOS tail's gate sgt are separate ports, which the core joins, so that
+* the stability bench can probe the servo loop between them.
+* vref at 0.64 V shares the headroom between the tails: at ss, 1.62 V, 0 C the
+* PMOS tail keeps 75 mV and the NMOS tail 130 mV in every draw.
 xtn    nbot  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=40    l=2    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 10 uA, 4 um/uA at the tree's L
 xtp    ptop  sgt   vdd   vdd  sky130_fd_pr__pfet_01v8      w=200   l=1    ad=58     as=58     pd=400.6  ps=400.6  $ wide, so sg sits well inside the rails
 xns    sg    inp   nbot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ unit, sense
 xps    sg    inp   ptop  vdd  sky130_fd_pr__pfet_01v8      w=48    l=0.5  ad=13.92  as=13.92  pd=96.58  ps=96.58  $ unit, sense
-xcsg   sg    nbot  sky130_fd_pr__cap_mim_m3_1 w=55 l=20                                             $ about 1.7 pF across the PMOS tail loop: splits its poles, 66 deg at tt
+xcsg   sg    nbot  sky130_fd_pr__cap_mim_m3_1 w=55 l=20                                             $ about 2.2 pF across the PMOS tail loop: at least 60 deg at stiff vclamp
 
 * ------------------------------------------------------------------------------
 * Stage 1 input inverters, three units a side
