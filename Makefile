@@ -157,10 +157,12 @@ SCHEMATIC := channel offset startup noise stability steps ota model
 datasheet: $(STAMP)
 	$(PYTHON) scripts/datasheet/build.py $(RECORD) doc/datasheet.md
 
+# A row that a schematic run misses is reported at the end, after every bench
+# has run, so that the record holds all of them.
 schematic: setup
-	for bench in $(SCHEMATIC); do \
-	  signoff sim $(CONFIG) $$bench --schematic || exit 1; \
-	done
+	status=0; for bench in $(SCHEMATIC); do \
+	  signoff sim $(CONFIG) $$bench --schematic || { echo "schematic: $$bench missed a row or failed"; status=1; }; \
+	done; exit $$status
 
 datasheet-record: $(STAMP)
 	$(PYTHON) scripts/datasheet/record.py --name $(NAME) --run $(RUN) --core $(CORE) \

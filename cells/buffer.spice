@@ -18,11 +18,11 @@ xpair_fb  out    out    tail tail sky130_fd_pr__nfet_01v8_lvt w=22   l=3.8 ad=6.
 * ------------------------------------------------------------------------------
 * Very wide to hold V_SG near 0.82 V at ss, 0 C, which sets the top of the input
 * range. A longer L raises V_SG and costs more range than it gains in offset.
-* The output device is 5.3% narrower than the diode. At tt its current then
-* balances the pair at 0.5 vdd, where the diode sits 0.18 V above out and the
-* output conductances would otherwise leave 1.8 mV of offset.
+* The output device is 6.3% narrower than the diode. The diode sits 0.18 V
+* above out at 0.5 vdd, and the ratio sets the buffer's fixed offset so that the
+* channel's offset at tt lies about as far from zero at 27 C as at 70 C.
 xload_in  mirror mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=1000 l=0.6 ad=290   as=290   pd=2000.58 ps=2000.58
-xload_out out    mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=947  l=0.6 ad=274.63 as=274.63 pd=1894.58 ps=1894.58
+xload_out out    mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=937  l=0.6 ad=271.73 as=271.73 pd=1874.58 ps=1874.58
 
 * ------------------------------------------------------------------------------
 * Tail

@@ -32,7 +32,7 @@ Before design work the plan was read against the specification and the locked ro
      - Serious
      - lvt pair with its body on its source, PMOS mirror at low density, tail V_DS about 80 mV, vclamp at 0.45 vdd.
      - channel.inl_pct at ss_0C; buffer bench at ss_0C (rows buffer_low and buffer_high).
-     - Open. Window 0.514 to 1.156 V at ss_0C (commits 43a23da and baf05d8); the low edge misses and stays listed, while inl at ss_0C_lowcap is met at 0.70%.
+     - Out of reach after three attempts (Section 4). Window 0.514 to 1.156 V at ss_0C (commits 43a23da and baf05d8); the low edge misses and stays listed, while inl at ss_0C_lowcap is met at 0.70%.
    * - R3
      - A low-offset buffer pair loads v3 with 140 to 400 fF of gate-body capacitance and costs up to 17% of gain.
      - Serious
@@ -220,7 +220,7 @@ The first transistor channel and two later revisions of the plan were read again
      - Serious
      - rst falls at the start of cycle 5 (rtl/phase_sequencer.sv, tests/logic/check_spice.py).
      - channel bench prints v1_settle_mv; steps bench prints ramp_left_mv; offset at 27 and 70 C.
-     - Partly met. The step from vref to vpre is 0.21 V with vref at 0.64 V; v1 is 2.1 to 2.4 mV off its settled ramp at the first sample (channel bench, worst frame), more than the 0.8 mV budget, because the integration loop crosses near 0.45 MHz; the offset row holds at 89.1 pA at 70 C.
+     - Partly met. The step from vref to vpre is 0.21 V with vref at 0.64 V; v1 is 2.1 to 2.4 mV off its settled ramp at the first sample (channel bench, worst frame), more than the 0.8 mV budget, because the integration loop crosses near 0.45 MHz; the offset row holds at 89.1 pA at 70 C. Since then see R35 in Section 4.
    * - R25
      - At L = 1 um the wide unit takes the reset loop's margin.
      - Serious
@@ -244,4 +244,110 @@ The first transistor channel and two later revisions of the plan were read again
      - Serious
      - Each spectrum folded at the frame rate. A .noise split by device in the hold state put the buffer output's 13.5 uV/rtHz at 10 Hz on the bias diode (10.9) and the buffer tail (7.7), which reach the held v3 through the bootstrapped pair's capacitance; the bench now counts the buffer's own error (out - v3) as folded and the held node only from its sample to the read (note "Noise: what a held sample sees").
      - tests/test_measure_noise.py (a 1/f and white spectrum that white scaling gets wrong by more than 2); noise at every corner.
-     - Met. noise 2.58 pA at tt, 2.83 at ss_0C, 2.43 at ss_0C_lowcap and 2.58 at ff_70C (estimates), with C_H at 60 fF.
+     - Met. noise 2.58 pA at tt, 2.83 at ss_0C, 2.43 at ss_0C_lowcap and 2.58 at ff_70C (estimates), with C_H at 60 fF. The estimator changed since (R32 in Section 4).
+
+4. Review of revision 4: the whole range
+=========================================
+
+The measurements after revision 3 and a fresh review of the plan's Section 9 found the faults below. The table gives the case, the fix taken into the design and the test or run that covers it. Status figures come from the sign-off run that .ci/run made on a clean clone of commit 1f1831f (sampler, buffer and bias tree from their schematics, the OTA and the integrator extracted), unless another run is named. The drawn sampler, buffer and bias tree and the gain ranges with the overrange output are not built yet, so R34 is judged on the schematic sampler, and R36, R37, R39 and R40 have no test yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 26 20 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R29
+     - Noise missed its row slow and hot (3.13 pA at ss, 1.62 V, 70 C), a condition that the corners never pair.
+     - Serious
+     - The noise row runs at both temperature and supply ends at every corner (lock). C2 5.48 pF and C_H 176 fF, clamp open while rst is high, the buffer pair at half its gate area (note "Gain: the low end after the larger hold capacitor").
+     - noise row, 16 conditions.
+     - Met, 2.52 pA at ss, 1.62 V, 70 C at the worst (estimate), 1.77 pA at the best. The 2.4 pA aim is missed by 0.12 pA at that condition and held at the other 15; the CDS read holds it (note "Noise: the stretch row").
+   * - R30
+     - The reset loop kept 55.7 degrees at ff, 1.98 V, 0 C.
+     - Serious
+     - clamp open while rst is high, so C2 never loads the reset loop; stage 2 of seven units, nulling device 1/2.8 um, Miller capacitor 34.5 um (note "Reset loop: C2 out of the reset state").
+     - pm_reset and pm_integrate rows, 16 conditions, vclamp through 100 Ohm; the integration loop in the cycle 6 state with C2 on vclamp is its own probe.
+     - Met. pm_reset 59.3 to 76.5 degrees, the worst at ff, 1.98 V, 0 C; pm_integrate 88.3 to 94.8 degrees.
+   * - R31
+     - A checkout path with capitals removed the co-simulated sequencer without an error.
+     - Serious
+     - The .vvp is reached by a lowercase name in each run folder (raktia/cosim.py); a run whose co-simulation did not load, or whose sample phase never toggles, fails (note "d_cosim: the sequencer's .vvp under a folder with capitals").
+     - make cosim-check in .ci/run (the offset bench and check_spice.py --cosim in a clone under a folder with capitals, and both failing without the .vvp); tests/test_cosim.py.
+     - Met. cosim-check passed in the .ci/run of 1f1831f.
+   * - R32
+     - The hold phase counted the buffer's noise twice.
+     - Serious
+     - The read's error in hold is out(t) - a_b v3(t - 6.5 us) from one .noise run through a delay line. The transient check then showed that the follower's lag at the second sample edge settles onto C_H (1.5 to 1.9 times the estimator's variance), so the CDS read became (1 + g) a_b v3 - g out against v1 8 us before, from one .noise run, with g measured by the bench and the sample switch's kT/C inside it (note "Noise: what a held sample sees").
+     - noise bench terms at every condition; make noise-check (note "Noise: transient check of the estimator's transfers").
+     - Met in the bench. The cross-check's record on the final estimator is in its note.
+   * - R33
+     - The noise bench's AC gain read 5 to 6% low.
+     - Minor
+     - The bench refers its figure to the gain of a two-frame transient of its own and prints the AC gain beside it.
+     - noise bench post log.
+     - Met. 47.5 against 46.1 MOhm at tt, 70 C, 1.62 V (noise bench).
+   * - R34
+     - C2 = 3 pF did not keep 5% of gain margin at ss_0C with a larger C_H.
+     - Serious
+     - C2 5.48 pF, about 27 times C_H + C_p, and clamp open while rst is high.
+     - channel gain at ss_0C.
+     - Met on the schematic sampler, 42.47 MOhm at ss_0C (6.2% above 40). The extracted sampler is not built yet.
+   * - R35
+     - The integration loop cannot be slowed to cut the OTA's noise, because the step to vpre left at the first sample is offset.
+     - Serious
+     - Stage 2 of seven units and the Miller capacitor at 34.5 um hold the loop's crossing with C2 on v1 in cycles 5 and 6.
+     - offset, 30 draws at 27 and 70 C; steps bench prints ramp_left_mv; stability bench prints fc_settle_mhz.
+     - Met. Time constant 0.37 us at tt, 27 C, and 0.39 us at 70 C (stability bench); offset -63.9 to 45.5 pA at 27 C and -88.3 to 23.8 pA at 70 C.
+   * - R36
+     - The range rows skipped the corner where the gain binds.
+     - Serious
+     - Range rows at tt, ss_0C, ss_0C_lowcap and ff_70C.
+     - Range rows.
+     - Not built yet: the gain ranges are not in the design.
+   * - R37
+     - Range rows on the channel deck do not fit the CI time.
+     - Serious
+     - Range rows on the offset bench's deck.
+     - CI bench times.
+     - Not built yet.
+   * - R38
+     - A 128-frame spectrum cannot judge the noise cross-check, and a gate source misses the held node.
+     - Serious
+     - make noise-check compares the variance of 128 frame readings with the estimator's per-sample variance, with a current across the buffer's tail device; the fold is tested on long records of the model.
+     - make noise-check at tt and at ss, 1.62 V, 70 C; tests/test_model.py.
+     - Recorded in note "Noise: transient check of the estimator's transfers"; the fold test passes in make test.
+   * - R39
+     - Range 2 at 10 nA leaves the OTA's window.
+     - Minor
+     - Full scale 9 nA in range 2.
+     - Reset level and no latch in range 2 at ff_70C.
+     - Not built yet.
+   * - R40
+     - Range 2 doubles the referred noise and offset.
+     - Minor
+     - The datasheet gives each range's noise and offset from the model.
+     - Model bench per range.
+     - Not built yet.
+   * - R41
+     - Power has no room for more OTA current.
+     - Minor
+     - No current added. Two more stage 2 units share the OTA's tail current with the rest.
+     - power row.
+     - Met. 25.44 uW at tt.
+   * - R42
+     - The reset loop's margin rested on vclamp's source resistance.
+     - Serious
+     - clamp open while rst is high, so neither the reset loop nor the servo sees vclamp; the stability benches drive vclamp through 100 Ohm.
+     - pm_reset, pm_integrate and pm_servo with vclamp through 100 Ohm.
+     - Met. pm_servo 61.0 to 72.8 degrees at the four corners, and 60.1 degrees or more at the 16 conditions that the stability bench prints.
+   * - R2 (again)
+     - The buffer's low window edge, 0.514 V against 0.40 V at ss_0C.
+     - Serious
+     - Three attempts (notes "Buffer window, attempt 1" to "attempt 3"): none meets the row at a buffer current that keeps inl, so the row carries out_of_reach.
+     - buffer_low and buffer_high at ss_0C; inl at ss_0C_lowcap.
+     - Out of reach, listed in signoff/pending. 0.540 V with the half-area pair; buffer_high 1.174 V; inl 0.24% at ss_0C_lowcap.

@@ -11,16 +11,16 @@ raktia is a 50 MOhm switched-capacitor integrating transimpedance front end for 
                         +--- rst TG + dummies ---+
  electrode              |                        |
  vsol--Rs--+--Cdl--+----+-inn |\                 |                    clamp TG
-           |       |          | >--- OTA --------+-- v1 --||C2 2 pF-- v2 --o/o-- vclamp (0.5 vdd)
+           |       |          | >--- OTA --------+-- v1 --||C2 5.5 pF- v2 --o/o-- vclamp (0.5 vdd)
            +--(I)--+  vref ---|/                                |
                                                             sample TG
  ibias --> bias_tree --> vbn (filtered)                         |
-                                                         v3 --C_H 60 fF-- vss
+                                                         v3 --C_H 176 fF- vss
  clk, rst_n --> phase_sequencer --> rst, clamp,                 |
                                     sample, valid     buffer (5T, lvt pair) --> out --> 2 pF
 ```
 
-The OTA is built from one unit inverter (nfet_01v8_lvt 8/0.5 over pfet_01v8 48/0.5) repeated between two floating rails, ptop and nbot. One NMOS tail from vbn sets the current of every inverter, and a sense inverter with its gate on vref (0.64 V) drives the PMOS tail, so the rails settle where a unit trips at vref at every corner. A Miller capacitor from the sense inverter's output to nbot compensates that common-mode servo. Stage 1 is the pseudo-differential input pair (three units a side) with diode loads and cross-coupled loads at 0.9 of them (two units each), stage 2 is five units on the same rails with a Miller capacitor and a triode nulling device. In reset the OTA follows vref through the rst TG while C1 is charged to vpre - vref; when rst falls at the start of cycle 5 the series TG joins C1's plate to the output, which steps to vpre and ramps from there.
+The OTA is built from one unit inverter (nfet_01v8_lvt 8/0.5 over pfet_01v8 48/0.5) repeated between two floating rails, ptop and nbot. One NMOS tail from vbn sets the current of every inverter, and a sense inverter with its gate on vref (0.64 V) drives the PMOS tail, so the rails settle where a unit trips at vref at every corner. A Miller capacitor from the sense inverter's output to nbot compensates that common-mode servo. Stage 1 is the pseudo-differential input pair (three units a side) with diode loads and cross-coupled loads at 0.9 of them (two units each), stage 2 is seven units on the same rails with a Miller capacitor and a triode nulling device. In reset the OTA follows vref through the rst TG while C1 is charged to vpre - vref; when rst falls at the start of cycle 5 the series TG joins C1's plate to the output, which steps to vpre and ramps from there. clamp stays open while rst is high, so C2 never loads the reset loop, and closes with the fall of rst for cycles 5 and 6.
 
 The blocks are hand-written SPICE subcircuits in cells/ (ota, integrator, core, cds_sampler, buffer, bias_tree, the analog front end, front, and the top, channel). The phase sequencer is SystemVerilog in rtl/, synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists of its cells; the offset bench alone runs its RTL in Icarus inside ngspice, so that its 60 mismatch draws simulate the analog blocks only (note "Offset bench: the sequencer as RTL in the offset runs"). The OTA and the integrator are drawn by layout/core.tcl from the kit's device generators, and every bench simulates their extraction.
 
@@ -56,6 +56,7 @@ The other targets are listed in the table below.
 |---|---|
 | make test | tests of the measurement code and the model |
 | make noise CORNER=ss_0C | the phase-by-phase .noise estimate with the sampled kT/C terms, and the datasheet's noise figure |
+| make noise-check | the transient check of the noise estimator with seeded sources at inp and the buffer's tail, 128 frames, outside CI (CORNER and AT as in its Makefile comment) |
 | make logic | the synthesised sequencer and its self-checking Icarus bench with the reset test |
 | make logic-check | the sequencer's phase edges and levels at transistor level, and those of the offset bench's RTL sequencer |
 | make cosim-check | the offset bench and the RTL sequencer's check in a clone of HEAD under a folder with capitals, and both failing without the .vvp (about 50 s) |
