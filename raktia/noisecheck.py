@@ -46,7 +46,9 @@ CASES = {
 CLEAN = "clean"
 FLOOR = "floor"
 
-HOLD_PIECES = ("check_tail_low.raw", "check_tail_mid.raw", "check_tail_high.raw")
+SOURCES     = ("inp", "tail")
+NODES       = ("v1", "v3", "out")
+PIECES      = ("low", "mid", "high")
 FAILED      = r"^\s*error|error:|doAnalyses|singular matrix|simulation aborted|timestep too small"
 
 
@@ -125,13 +127,13 @@ def sinc4(frequency):
     return np.sinc(frequency * STEP) ** 4
 
 
-def printed(log, name, path):
+def printed(log, name, path, positive=True):
     values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
     if len(values) != 1:
         raise CheckError(f"{path}: no single value of {name}")
     value = float(values[0])
-    if not np.isfinite(value) or value <= 0:
-        raise CheckError(f"{path}: {name} = {values[0]} is not a positive number")
+    if not np.isfinite(value) or (positive and value <= 0):
+        raise CheckError(f"{path}: {name} = {values[0]} is not a {'positive ' if positive else ''}number")
     return value
 
 
@@ -158,6 +160,21 @@ def fine_grid():
     return np.concatenate([np.logspace(0, 4, 401)[:-1], np.arange(1e4, 1e9 + 1, 1e3)])
 
 
+def bench_grid():
+    # The noise bench's sweeps: dec 40 to 100 kHz, 1991 points to 20 MHz, dec 40 to 1 GHz
+    return np.concatenate([np.logspace(0, 5, 201), np.linspace(1e5, 2e7, 1991)[1:],
+                           np.logspace(np.log10(2e7), 9, 69)[1:]])
+
+
+def resampled(frequency, wave, grid):
+    # Log magnitude and unwrapped phase against log frequency, both smooth on
+    # the dec 100 sweep where real and imaginary parts are not
+    magnitude = np.log(np.maximum(np.abs(wave), 1e-300))
+    phase = np.unwrap(np.angle(wave))
+    at = np.log(grid)
+    return np.exp(np.interp(at, np.log(frequency), magnitude) + 1j * np.interp(at, np.log(frequency), phase))
+
+
 def transfers(folder, header, netlist, temp):
     deck = compose("transfer.sp", folder, header, netlist)
     log, seconds = simulate(folder, deck)
@@ -176,51 +193,55 @@ def read_transfers(folder, log, temp, seconds):
     tail_gm = printed(log, "tail_gm", folder / "transfer.log")
     tail_density = np.sqrt(4 * kt * GAMMA * tail_gm)
 
-    # vinj to v1 in the integration state, then CDS and v1 to out at 10 kHz as
-    # the estimator takes it
-    record = raw.Record(folder / "check_inp_ac.raw")
-    inp_frequency = record.real("frequency")
-    to_v1 = np.abs(record.vector("v(v1)")) ** 2
-    to_v3 = np.abs(record.vector("v(v3)")) ** 2
+    # T, a_b and g as the noise bench takes them
     v_out, v_one = noise.single_point(folder, "check_gain_ac.raw", "v(out)", "v(v1)")
     ac_gain = noise.WINDOW * 2 * np.pi * noise.GAIN_FREQ * abs(v_out)
     transfer = abs(v_out / v_one)
     held, buffered = noise.single_point(folder, "check_hold_c.raw", "v(v3)", "v(out)")
     buffer_gain = abs(buffered / held)
+    lag_gain = printed(log, "edge_lag_gain", folder / "transfer.log", positive=False)
 
-    # itail to out(t) - a_b v3(t - 6.5 us) in hold
-    tail_frequency, (out, delayed) = joined(folder, HOLD_PIECES, "v(out)", "v(dl_b)")
-    to_read = np.abs(out - delayed) ** 2
+    # Each source to v1, v3 and out in the integration state
+    integration = {}
+    for source in SOURCES:
+        record = raw.Record(folder / f"check_{source}_ac.raw")
+        integration[source] = (record.real("frequency"),
+                               {node: record.vector(f"v({node})") for node in NODES})
+
+    # Each source to out(t) - a_b v3(t - 6.5 us) in hold
+    hold = {}
+    for source in SOURCES:
+        names = [f"check_hold_{source}_{piece}.raw" for piece in PIECES]
+        hold_frequency, (out, delayed) = joined(folder, names, "v(out)", "v(dl_b)")
+        hold[source] = (hold_frequency, np.abs(out - delayed) ** 2)
 
     return {"ota_density": ota_density, "tail_gm": tail_gm, "tail_density": tail_density,
-            "inp_frequency": inp_frequency, "to_v1": to_v1, "to_v3": to_v3, "transfer": transfer,
-            "buffer_gain": buffer_gain, "ac_gain": ac_gain,
-            "tail_frequency": tail_frequency, "to_read": to_read, "seconds": seconds, "folder": folder}
+            "transfer": transfer, "buffer_gain": buffer_gain, "ac_gain": ac_gain, "lag_gain": lag_gain,
+            "integration": integration, "hold": hold, "seconds": seconds, "folder": folder}
 
 
-def estimated(t, inp_density, tail_density):
+def read_power(t, source, grid, lag_gain):
+    # |(1 + g) a_b H_v3 - g H_out - T H_v1 e^(-j 2 pi f 8 us)|^2
+    frequency, waves = t["integration"][source]
+    v1, v3, out = (resampled(frequency, waves[node], grid) for node in NODES)
+    held = (1 + lag_gain) * t["buffer_gain"] * v3 - lag_gain * out
+    first = t["transfer"] * v1 * np.exp(-2j * np.pi * grid * noise.WINDOW)
+    return np.abs(held - first) ** 2
+
+
+def estimated(t, densities, lag_gain=None, grid=None):
     # Per-sample variances, unfolded, of the injected sources at the read
-    cds = lambda f: 4 * np.sin(np.pi * f * noise.WINDOW) ** 2
-    grid = fine_grid()
-    to_v1 = np.exp(np.interp(np.log(grid), np.log(t["inp_frequency"]), np.log(t["to_v1"])))
-    to_v3 = np.exp(np.interp(np.log(grid), np.log(t["inp_frequency"]), np.log(t["to_v3"])))
-    source = inp_density**2 * sinc4(grid)
-    inp = float(np.trapezoid(to_v1 * cds(grid) * t["transfer"] ** 2 * source, grid))
-
-    # The same on the noise bench's own grid (dec 40), where sin^2 is sampled
-    # far more coarsely than its 125 kHz period above a few MHz
-    coarse = np.logspace(0, 9, 361)
-    coarse_v1 = np.exp(np.interp(np.log(coarse), np.log(t["inp_frequency"]), np.log(t["to_v1"])))
-    inp_coarse = float(np.trapezoid(coarse_v1 * cds(coarse) * t["transfer"] ** 2
-                                    * inp_density**2 * sinc4(coarse), coarse))
-
-    # v3 tracking v1 at each frequency, then a_b in hold
-    inp_tracked = float(np.trapezoid(to_v3 * cds(grid) * t["buffer_gain"] ** 2 * source, grid))
-
-    frequency = t["tail_frequency"]
-    tail = float(np.trapezoid(t["to_read"] * tail_density**2 * sinc4(frequency), frequency))
-    return {"inp": inp, "tail": tail, "both": inp + tail,
-            "inp_coarse": inp_coarse, "inp_tracked": inp_tracked}
+    lag_gain = t["lag_gain"] if lag_gain is None else lag_gain
+    grid = fine_grid() if grid is None else grid
+    parts = {}
+    for source in SOURCES:
+        density = densities[source] ** 2
+        read = float(np.trapezoid(read_power(t, source, grid, lag_gain) * density * sinc4(grid), grid))
+        frequency, power = t["hold"][source]
+        hold = float(np.trapezoid(power * density * sinc4(frequency), frequency))
+        parts[source] = {"read": read, "hold": hold, "total": read + hold}
+    totals = {case: sum(parts[source]["total"] for source in SOURCES if CASES[case][source]) for case in CASES}
+    return parts, totals
 
 
 # ------------------------------------------------------------------------------
@@ -309,21 +330,6 @@ def edge_state(deviation, after):
     return weights, 1 - np.var(rest) / np.var(after), float(np.std(rest, ddof=1))
 
 
-def lag_corrected(t, density, gain):
-    # The inp case with the held value taken as a_b v3 + gain (a_b v3 - out)
-    # at the second sample and a_b v3 at the first, from the tracking AC
-    record = raw.Record(t["folder"] / "check_inp_ac.raw")
-    frequency = record.real("frequency")
-    v3 = record.vector("v(v3)")
-    out = record.vector("v(out)")
-    held = (1 + gain) * t["buffer_gain"] * v3 - gain * out
-    first = t["buffer_gain"] * v3 * np.exp(-2j * np.pi * frequency * noise.WINDOW)
-    power = np.abs(held - first) ** 2
-    grid = fine_grid()
-    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(power)))
-    return float(np.trapezoid(power * density**2 * sinc4(grid), grid))
-
-
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -333,15 +339,19 @@ def conditions(temp):
 
 
 def report(folder, t, densities, cases, seconds):
-    estimate = estimated(t, densities["inp"], densities["tail"])
+    parts, estimate = estimated(t, densities)
+    _, coarse = estimated(t, densities, grid=bench_grid())
     deviations, floor, clean = collect(folder, cases)
     frames_used = RUNS * (RUN_FRAMES - 1)
     print(f"  transient: {RUNS} runs of {RUN_FRAMES} frames, the first dropped, {frames_used} frames a case")
     print(f"  noiseless readings          {np.mean(clean) * 1e3:9.4f} mV mean, "
           f"{np.std(clean, ddof=1) * 1e6:8.2f} uV rms frame to frame")
     print(f"  floor (no PWL breakpoints)  {np.sqrt(np.mean(floor**2)) * 1e6:8.2f} uV rms against the noiseless run")
+    for source in SOURCES:
+        print(f"  {source:5s} estimator terms: CDS read {np.sqrt(parts[source]['read']) * 1e6:8.2f} uV rms, "
+              f"hold read error {np.sqrt(parts[source]['hold']) * 1e6:8.2f} uV rms")
 
-    figures = {}
+    figures = {"edge_lag_gain": t["lag_gain"]}
     for case in cases:
         reading = deviations[case]["read"]
         measured = float(np.var(reading, ddof=1))
@@ -351,6 +361,8 @@ def report(folder, t, densities, cases, seconds):
               f"at out; variance ratio {ratio:.3f} over {reading.size} frames "
               f"({np.sqrt(measured) / t['ac_gain'] * 1e12:.2f} against {np.sqrt(expected) / t['ac_gain'] * 1e12:.2f} pA "
               f"at the AC gain)")
+
+        # Diagnostics: the change after the edge fitted to the readings
         before, after, gain, fit = edge_split(t, deviations[case])
         print(f"        a_b v3 before the edge {np.std(before, ddof=1) * 1e6:8.2f} uV rms, "
               f"change after it {np.std(after, ddof=1) * 1e6:8.2f} uV rms "
@@ -359,22 +371,22 @@ def report(folder, t, densities, cases, seconds):
         weights, joint, rest = edge_state(deviations[case], after)
         print(f"        change {weights[0]:+.3f} v3 {weights[1]:+.3f} out at the edge, R^2 {joint:.3f}, "
               f"{rest * 1e6:.2f} uV rms left")
+        _, fitted = estimated(t, densities, lag_gain=gain)
+        print(f"        estimator with the fitted {gain:.3f} for g {np.sqrt(fitted[case]) * 1e6:.2f} uV rms "
+              f"(variance ratio {measured / fitted[case]:.3f}), on the noise bench's grid "
+              f"{np.sqrt(coarse[case]) * 1e6:.2f} uV rms")
+
         figures[f"{case}_ratio"] = ratio
         figures[f"{case}_transient_uv2"] = measured * 1e12
         figures[f"{case}_estimate_uv2"] = expected * 1e12
-        if case == "inp":
-            corrected = lag_corrected(t, densities["inp"], gain)
-            print(f"        estimator on the noise bench's dec 40 grid {np.sqrt(estimate['inp_coarse']) * 1e6:.2f} uV rms, "
-                  f"with v3/v1 at each frequency and a_b {np.sqrt(estimate['inp_tracked']) * 1e6:.2f} uV rms, "
-                  f"with the edge's lag term {np.sqrt(corrected) * 1e6:.2f} uV rms "
-                  f"(variance ratio {measured / corrected:.3f})")
-            figures["inp_lag_ratio"] = measured / corrected
+        figures[f"{case}_fitted_ratio"] = measured / fitted[case]
 
     if seconds:
         spent = list(seconds.values())
         print(f"  transient runs {min(spent):.0f} to {max(spent):.0f} s each, {sum(spent) / 60:.1f} CPU minutes, "
               f"{PARALLEL} at once")
-    print("estimator side from AC of the bench; transient with seeded sources only, devices silent")
+    print("estimator side from AC of the bench with g from its two-frame transient; "
+          "transient with seeded sources only, devices silent")
     figures["frames"] = frames_used
     figures["within"] = float(max(abs(figures[f"{case}_ratio"] - 1) for case in cases) <= TOLERANCE)
     return figures
@@ -388,8 +400,8 @@ def describe(t, densities, temp):
           f"sqrt(4kT gamma gm) {t['tail_density'] * 1e12:.4f} pA/rtHz at gamma {GAMMA:.3f}")
     print(f"  injected at {SCALE:g} times those: vinj {densities['inp'] * 1e9:.2f} nV/rtHz, "
           f"itail {densities['tail'] * 1e12:.3f} pA/rtHz, linear PWL at {STEP * 1e9:g} ns")
-    print(f"  v1 to out at 10 kHz {t['transfer']:.4f}, a_b {t['buffer_gain']:.4f}, "
-          f"AC gain {t['ac_gain'] * 1e-6:.2f} MOhm")
+    print(f"  T (v1 to out at 10 kHz) {t['transfer']:.4f}, a_b {t['buffer_gain']:.4f}, "
+          f"g {t['lag_gain']:.4f}, AC gain {t['ac_gain'] * 1e-6:.2f} MOhm")
     if np.isfinite(t["seconds"]):
         print(f"  transfer run                {t['seconds']:8.1f} s")
 

@@ -10,7 +10,8 @@ raktia noise check: transfers of the injected sources, AC and .noise
 * ------------------------------------------------------------------------------
 * The bench of benches/noise.sp with two injection points: vinj in series with
 * the OTA's inp, and itail across the buffer's tail device. The phase sources
-* hold the integration state as their DC values.
+* hold the integration state as their DC values and the noise bench's two
+* frames for g, with +6 nA in frame 0 and -6 nA in frame 1.
 vdd     vdd    0      {vdd}
 ibias   vdd    ibias  1u
 vrefsrc vrs    0      0.64
@@ -23,20 +24,20 @@ rclamp  vcs    vclamp 10k noisy=0
 vsol    sol    0      0.64
 rsol    sol    el     100k noisy=0
 cdl     el     inn    0.5p
-ifar    el     inn    dc 0 ac 0
+ifar    el     inn    dc 0 ac 0 pwl(0 6n 15.5u 6n 15.505u -6n)
 iprobe  0      v3     dc 0 ac 0
-vrsts   rsts   0      dc 0
+vrsts   rsts   0      dc 0      pwl(0 {vdd} 5u {vdd} 5.005u 0 16u 0 16.005u {vdd} 21u {vdd} 21.005u 0 32u 0 32.005u {vdd})
 rrst    rsts   rst    1k noisy=0
-vclamps clamps 0      dc 0
+vclamps clamps 0      dc 0      pwl(0 0 5u 0 5.005u {vdd} 7u {vdd} 7.005u 0 21u 0 21.005u {vdd} 23u {vdd} 23.005u 0)
 rclp    clamps clamp  1k noisy=0
-vsamps  samps  0      dc {vdd}
+vsamps  samps  0      dc {vdd}  pwl(0 0 6u 0 6.005u {vdd} 15u {vdd} 15.005u 0 22u 0 22.005u {vdd} 31u {vdd} 31.005u 0)
 rsmp    samps  sample 1k noisy=0
 
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
 * 1 GOhm from inn to v1 (noiseless) sets v1 at vpre in the integration state,
-* as in the noise bench.
+* as in the noise bench, and is lifted for the transient.
 xbias ibias vdd vbn vdd 0 bias_tree
 xcore inn inp v1 rst vpre vbn vdd 0 core
 vhold v1 hold 0.21
@@ -62,40 +63,80 @@ rline    dl_b   0      1k noisy=0
 .control
 set num_threads=1
 op
+let supply = v(vdd)
+set supply_level = $&supply
 let tail_gm = @m.xbuf.xtail.msky130_fd_pr__nfet_01v8[gm]
 print tail_gm
 
-* integration: the OTA's noise referred to vinj, and vinj's transfer to v1
+* integration: the OTA's noise referred to vinj
 noise v(v1) vinj dec 100 1 1g
 setplot previous
 write check_inp_noise.raw inoise_spectrum onoise_spectrum
+
+* integration: each source to v1, v3 and out
 alter vinj ac = 1
 ac dec 100 1 1g
 write check_inp_ac.raw v(v1) v(v3) v(out)
 alter vinj ac = 0
+alter itail ac = 1
+ac dec 100 1 1g
+write check_tail_ac.raw v(v1) v(v3) v(out)
+alter itail ac = 0
 
-* integration: the estimator's v1 to out at 10 kHz
+* integration: the noise bench's v1 to out at 10 kHz
 alter ifar ac = 1
 ac lin 1 10k 10k
 write check_gain_ac.raw v(out) v(v1)
 alter ifar ac = 0
 
-* hold: a_b from the buffer at 100 kHz, then the read error per ampere of itail
+* hold: a_b from the buffer at 100 kHz
 alter vsamps dc = 0
 op
 alter iprobe ac = 1
 ac lin 1 100k 100k
 write check_hold_c.raw v(v3) v(out)
-let follow = 2 * mag(v(out) / v(v3))
+let follow = mag(v(out) / v(v3))
+set follow_gain = $&follow
 alter iprobe ac = 0
-alter ehold gain = $&follow
+let line_gain = 2 * $follow_gain
+alter ehold gain = $&line_gain
+
+* hold: each source to the read error, on the noise bench's fine middle grid
 op
 alter itail ac = 1
 ac dec 100 1 100k
-write check_tail_low.raw v(out) v(dl_b) v(v3)
+write check_hold_tail_low.raw v(out) v(dl_b)
 ac lin 20000 100k 100meg
-write check_tail_mid.raw v(out) v(dl_b) v(v3)
+write check_hold_tail_mid.raw v(out) v(dl_b)
 ac dec 100 100meg 1g
-write check_tail_high.raw v(out) v(dl_b) v(v3)
+write check_hold_tail_high.raw v(out) v(dl_b)
+alter itail ac = 0
+alter vinj ac = 1
+ac dec 100 1 100k
+write check_hold_inp_low.raw v(out) v(dl_b)
+ac lin 20000 100k 100meg
+write check_hold_inp_mid.raw v(out) v(dl_b)
+ac dec 100 100meg 1g
+write check_hold_inp_high.raw v(out) v(dl_b)
+alter vinj ac = 0
+
+* gain: the noise bench's two frames and its g, from what v3 moves after each
+* second sample edge against the follower's lag there
+alter ehold gain = 0
+alter rdc = 1e15
+alter vrsts dc = $supply_level
+alter vsamps dc = 0
+option method=gear
+tran 5n 38u 0 5n
+meas tran edge_v3_0 find v(v3) at=14.99u
+meas tran edge_out_0 find v(out) at=14.99u
+meas tran read_v3_0 find v(v3) at=21.5u
+meas tran edge_v3_1 find v(v3) at=30.99u
+meas tran edge_out_1 find v(out) at=30.99u
+meas tran read_v3_1 find v(v3) at=37.5u
+let moved = (read_v3_1 - edge_v3_1) - (read_v3_0 - edge_v3_0)
+let lagged = ($follow_gain * edge_v3_1 - edge_out_1) - ($follow_gain * edge_v3_0 - edge_out_0)
+let lag_gain = moved / lagged
+echo "edge_lag_gain = $&lag_gain"
 .endc
 .end
