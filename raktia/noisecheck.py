@@ -208,6 +208,12 @@ def read_transfers(folder, log, temp, seconds):
         integration[source] = (record.real("frequency"),
                                {node: record.vector(f"v({node})") for node in NODES})
 
+    # Each source to v1 and v3 while the clamp is closed
+    clamped = {}
+    for source in SOURCES:
+        record = raw.Record(folder / f"check_clamp_{source}_ac.raw")
+        clamped[source] = (record.real("frequency"), {node: record.vector(f"v({node})") for node in ("v1", "v3")})
+
     # Each source to out(t) - a_b v3(t - 6.5 us) in hold
     hold = {}
     for source in SOURCES:
@@ -217,31 +223,43 @@ def read_transfers(folder, log, temp, seconds):
 
     return {"ota_density": ota_density, "tail_gm": tail_gm, "tail_density": tail_density,
             "transfer": transfer, "buffer_gain": buffer_gain, "ac_gain": ac_gain, "lag_gain": lag_gain,
-            "integration": integration, "hold": hold, "seconds": seconds, "folder": folder}
+            "integration": integration, "clamped": clamped, "hold": hold, "seconds": seconds, "folder": folder}
 
 
-def read_power(t, source, grid, lag_gain):
+def read_power(t, source, grid, lag_gain, clamp=False):
     # |(1 + g) a_b H_v3 - g H_out - T H_v1 e^(-j 2 pi f 8 us)|^2
     frequency, waves = t["integration"][source]
     v1, v3, out = (resampled(frequency, waves[node], grid) for node in NODES)
     held = (1 + lag_gain) * t["buffer_gain"] * v3 - lag_gain * out
-    first = t["transfer"] * v1 * np.exp(-2j * np.pi * grid * noise.WINDOW)
+    first = t["transfer"] * v1
+    if clamp:
+        # The first sample as the charge on C2 at the clamp edge, T v1 - a_b v3
+        # with the clamp closed, in place of v1 itself
+        frequency, waves = t["clamped"][source]
+        first = (t["transfer"] * resampled(frequency, waves["v1"], grid)
+                 - t["buffer_gain"] * resampled(frequency, waves["v3"], grid))
+    first = first * np.exp(-2j * np.pi * grid * noise.WINDOW)
     return np.abs(held - first) ** 2
 
 
-def estimated(t, densities, lag_gain=None, grid=None):
+def estimated(t, densities, lag_gain=None, grid=None, clamp=False):
     # Per-sample variances, unfolded, of the injected sources at the read
     lag_gain = t["lag_gain"] if lag_gain is None else lag_gain
     grid = fine_grid() if grid is None else grid
     parts = {}
     for source in SOURCES:
         density = densities[source] ** 2
-        read = float(np.trapezoid(read_power(t, source, grid, lag_gain) * density * sinc4(grid), grid))
+        power = read_power(t, source, grid, lag_gain, clamp)
+        read = float(np.trapezoid(power * density * sinc4(grid), grid))
         frequency, power = t["hold"][source]
         hold = float(np.trapezoid(power * density * sinc4(frequency), frequency))
         parts[source] = {"read": read, "hold": hold, "total": read + hold}
     totals = {case: sum(parts[source]["total"] for source in SOURCES if CASES[case][source]) for case in CASES}
     return parts, totals
+
+
+def read_part(parts, case):
+    return sum(parts[source]["read"] for source in SOURCES if CASES[case][source])
 
 
 # ------------------------------------------------------------------------------
@@ -341,6 +359,9 @@ def conditions(temp):
 def report(folder, t, densities, cases, seconds):
     parts, estimate = estimated(t, densities)
     _, coarse = estimated(t, densities, grid=bench_grid())
+    _, clamped = estimated(t, densities, clamp=True)
+    edge, _ = estimated(t, densities, lag_gain=0.0, clamp=True)
+    bench_edge, _ = estimated(t, densities, lag_gain=0.0)
     deviations, floor, clean = collect(folder, cases)
     frames_used = RUNS * (RUN_FRAMES - 1)
     print(f"  transient: {RUNS} runs of {RUN_FRAMES} frames, the first dropped, {frames_used} frames a case")
@@ -375,6 +396,10 @@ def report(folder, t, densities, cases, seconds):
         print(f"        estimator with the fitted {gain:.3f} for g {np.sqrt(fitted[case]) * 1e6:.2f} uV rms "
               f"(variance ratio {measured / fitted[case]:.3f}), on the noise bench's grid "
               f"{np.sqrt(coarse[case]) * 1e6:.2f} uV rms")
+        print(f"        estimator with the first sample through the clamp {np.sqrt(clamped[case]) * 1e6:.2f} uV rms "
+              f"(variance ratio {measured / clamped[case]:.3f}); a_b v3 before the edge from it "
+              f"{np.sqrt(read_part(edge, case)) * 1e6:.2f} uV rms, and from the noise bench's first sample "
+              f"{np.sqrt(read_part(bench_edge, case)) * 1e6:.2f} uV rms")
 
         figures[f"{case}_ratio"] = ratio
         figures[f"{case}_transient_uv2"] = measured * 1e12
@@ -430,13 +455,17 @@ def bench(folder):
     return figures
 
 
-def reread(folder):
-    # The report of a finished check from its run folder, without simulating
-    folder = Path(folder)
+def folder_temp(folder):
     found = re.search(r"^\.temp\s+(\S+)", (folder / "header.spice").read_text(), re.MULTILINE)
     if not found:
         raise CheckError(f"{folder / 'header.spice'}: no .temp line")
-    temp = float(found.group(1))
+    return float(found.group(1))
+
+
+def reread(folder):
+    # The report of a finished check from its run folder, without simulating
+    folder = Path(folder)
+    temp = folder_temp(folder)
     cases = [case for case in CASES if (folder / f"{case}_0").is_dir()]
     t = read_transfers(folder / "transfer", (folder / "transfer/transfer.log").read_text(), temp, float("nan"))
     densities = {"inp": SCALE * t["ota_density"], "tail": SCALE * t["tail_density"]}
@@ -444,10 +473,18 @@ def reread(folder):
     return report(folder, t, densities, cases, {})
 
 
+def retransfer(folder):
+    # The transfer deck again on a finished check's netlist, then its report
+    folder = Path(folder)
+    transfers(folder / "transfer", folder / "header.spice", folder / "cells.spice", folder_temp(folder))
+    return reread(folder)
+
+
 def main(argv=None):
     argv = sys.argv if argv is None else argv
-    if len(argv) > 2 and argv[1] == "report":
-        return raw.main("noisecheck", reread, [argv[0], argv[2]])
+    commands = {"report": reread, "transfer": retransfer}
+    if len(argv) > 2 and argv[1] in commands:
+        return raw.main("noisecheck", commands[argv[1]], [argv[0], argv[2]])
     return raw.main("noisecheck", bench, [argv[0]])
 
 

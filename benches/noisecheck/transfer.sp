@@ -89,6 +89,20 @@ ac lin 1 10k 10k
 write check_gain_ac.raw v(out) v(v1)
 alter ifar ac = 0
 
+* clamp: each source to v1 and v3 with clamp and sample closed, where the
+* first sample takes the charge on C2
+alter vclamps dc = $supply_level
+op
+alter vinj ac = 1
+ac dec 100 1 1g
+write check_clamp_inp_ac.raw v(v1) v(v3)
+alter vinj ac = 0
+alter itail ac = 1
+ac dec 100 1 1g
+write check_clamp_tail_ac.raw v(v1) v(v3)
+alter itail ac = 0
+alter vclamps dc = 0
+
 * hold: a_b from the buffer at 100 kHz
 alter vsamps dc = 0
 op
