@@ -74,7 +74,7 @@ Before design work the plan was read against the specification and the locked ro
      - Serious
      - Every capacitor of the model measured as charge over voltage at the same corner.
      - model.gain_error_pct at every corner (row model_gain); benches/model runs C1, C2, C_H and C_p as charge over voltage at the corner.
-     - Met. In the sign-off run that .ci/run made on a clean clone of commit 9388908 (doc/runs/9388908, extracted core) the model reads 0.26% from the transistors at ss_0C, 0.11% at ff_70C and 1.39% at ss_0C_lowcap, the worst corner. A first cut missed by 4.3% at tt because the second sample lands late on C_H (note "Model: the second sample lands late on C_H").
+     - Met. In the sign-off run that .ci/run made on a clean clone of commit 9388908 (extracted core) the model read 0.26% from the transistors at ss_0C, 0.11% at ff_70C and 1.39% at ss_0C_lowcap, the worst corner; in that of commit 06e5034 it reads 0.14 to 0.48%, the worst at ss_0C. A first cut missed by 4.3% at tt because the second sample lands late on C_H (note "Model: the second sample lands late on C_H").
    * - R10
      - With the Miller capacitor that the reset loop needs, the OTA term is 330 to 460 uV per sample, not 150 uV.
      - Minor
@@ -284,25 +284,25 @@ The measurements after revision 3 and a fresh review of the plan's Section 9 fou
      - Serious
      - The read's error in hold is out(t) - a_b v3(t - 6.5 us) from one .noise run through a delay line. The transient check then showed that the follower's lag at the second sample edge settles onto C_H (1.5 to 1.9 times the estimator's variance), so the CDS read became (1 + g) a_b v3 - g out against v1 8 us before, from one .noise run, with g measured by the bench and the sample switch's kT/C inside it (note "Noise: what a held sample sees").
      - noise bench terms at every condition; make noise-check (note "Noise: transient check of the estimator's transfers").
-     - Met in the bench. The cross-check's record on the final estimator is in its note.
+     - Met in the bench. The transient check reads the estimator 1.26 to 1.46 times high in variance for a source at inp and up to 2.2 times for one at the buffer's tail, so the noise row's figure errs on the safe side; the first sample's path through the clamp and the form of the edge term for the tail are the causes, recorded in the note.
    * - R33
      - The noise bench's AC gain read 5 to 6% low.
      - Minor
      - The bench refers its figure to the gain of a two-frame transient of its own and prints the AC gain beside it.
      - noise bench post log.
-     - Met. 47.5 against 46.1 MOhm at tt, 70 C, 1.62 V (noise bench).
+     - Met. 42.15 against 40.80 MOhm at ss, 1.62 V, 70 C (noise bench).
    * - R34
      - C2 = 3 pF did not keep 5% of gain margin at ss_0C with a larger C_H.
      - Serious
      - C2 5.48 pF, about 27 times C_H + C_p, and clamp open while rst is high.
      - channel gain at ss_0C.
-     - Met on the schematic sampler, 42.47 MOhm at ss_0C (6.2% above 40). The extracted sampler is not built yet.
+     - Met on the schematic sampler, 42.47 MOhm at ss_0C (6.2% above 40) and 54.16 MOhm at ss_0C_lowcap. The extracted sampler is not built yet.
    * - R35
      - The integration loop cannot be slowed to cut the OTA's noise, because the step to vpre left at the first sample is offset.
      - Serious
      - Stage 2 of seven units and the Miller capacitor at 34.5 um hold the loop's crossing with C2 on v1 in cycles 5 and 6.
      - offset, 30 draws at 27 and 70 C; steps bench prints ramp_left_mv; stability bench prints fc_settle_mhz.
-     - Met. Time constant 0.37 us at tt, 27 C, and 0.39 us at 70 C (stability bench); offset -63.9 to 45.5 pA at 27 C and -88.3 to 23.8 pA at 70 C.
+     - Met. Time constant 0.37 us at tt, 27 C, and 0.39 us at 70 C (stability bench); offset -54.3 to 55.2 pA at 27 C and -77.9 to 34.4 pA at 70 C (mean and 3 sigma of 30 draws), -90.9 pA at 70 C on the full schematic.
    * - R36
      - The range rows skipped the corner where the gain binds.
      - Serious
@@ -320,7 +320,7 @@ The measurements after revision 3 and a fresh review of the plan's Section 9 fou
      - Serious
      - make noise-check compares the variance of 128 frame readings with the estimator's per-sample variance, with a current across the buffer's tail device; the fold is tested on long records of the model.
      - make noise-check at tt and at ss, 1.62 V, 70 C; tests/test_model.py.
-     - Recorded in note "Noise: transient check of the estimator's transfers"; the fold test passes in make test.
+     - Recorded at tt and at ss, 1.62 V, 70 C in note "Noise: transient check of the estimator's transfers" (commit 1837e39 of the check, 128 frames a source); the 20% agreement is missed on the estimator's high side, with the causes listed. The fold test passes in make test.
    * - R39
      - Range 2 at 10 nA leaves the OTA's window.
      - Minor
@@ -338,7 +338,7 @@ The measurements after revision 3 and a fresh review of the plan's Section 9 fou
      - Minor
      - No current added. Two more stage 2 units share the OTA's tail current with the rest.
      - power row.
-     - Met. 25.44 uW at tt.
+     - Met. 25.44 uW at tt (25.74 uW on the full schematic).
    * - R42
      - The reset loop's margin rested on vclamp's source resistance.
      - Serious

@@ -38,7 +38,7 @@ def main():
         estimate = estimates[folder]
         condition = folder.name.replace("_temp_", ", ").replace("_vdd_", " C, ") + (" V" if "_vdd_" in folder.name else "")
         spectra = {
-            "OTA at v1, integration": noise.spectrum(folder, "noise_integrate.raw"),
+            "CDS read, integration": noise.joined(folder, noise.INTEGRATE_PIECES),
             "read error, out - a_b v3 6.5 us before, hold": noise.joined(folder, noise.HOLD_PIECES),
         }
     except raw.MeasureError as error:

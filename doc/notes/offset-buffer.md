@@ -15,4 +15,4 @@
 
 The ratio holds only at typical process. The fixed offset is -1.94 mV at ss_0C and ss_0C_lowcap and +1.47 mV at ff_70C, where no offset row applies.
 
-**Since then.** The pair went to 22/3.8 um, half its gate area, for the noise of the sample edge (note "Noise: what a held sample sees"), which raises its sigma by about 1.4. The offset bench at tt with 30 draws (signoff sim, extracted core) then gave -63.9 to 45.5 pA at 27 C and -88.3 to 23.8 pA at 70 C, and the full schematic -100.8 pA at 70 C. The output device went from 947 to 937 um, which moves the buffer's fixed offset by about -0.46 mV (buffer bench at tt: -1.04 mV at 27 C, -0.30 mV at 70 C), and the offset bench gave -42.8 to 55.2 pA at 27 C and -77.9 to 5.5 pA at 70 C (mean and 3 sigma bounds of 30 draws, extracted core). The ratio only centres the offset at tt, where the row applies.
+**Since then.** The pair went to 22/3.8 um, half its gate area, for the noise of the sample edge (note "Noise: what a held sample sees"), which raises its sigma by about 1.4. The offset bench at tt with 30 draws (signoff sim, extracted core) then gave -63.9 to 45.5 pA at 27 C and -88.3 to 23.8 pA at 70 C, and the full schematic -100.8 pA at 70 C. The output device went from 947 to 937 um, which moves the buffer's fixed offset by about -0.46 mV (buffer bench at tt: -1.04 mV at 27 C, -0.30 mV at 70 C), and the sign-off run of commit 06e5034 gave -54.3 to 55.2 pA at 27 C and -77.9 to 34.4 pA at 70 C (mean - 3 sigma and mean + 3 sigma of 30 draws, extracted core), -90.9 pA at 70 C on the full schematic. The ratio only centres the offset at tt, where the row applies.
