@@ -21,4 +21,4 @@ A larger capacitor to vss barely lowers the crossing, because above the second p
 
 **Fix.** xcsg runs from sg to nbot, which moves with ptop, so it acts as a Miller capacitor around the PMOS tail and splits the two poles; 55 x 16 um (about 1.7 pF) fits below the OTA's row right of the NMOS tail, with its bottom plate taken up to the n rail in m2 between two columns. On the extracted core (signoff sim, four corners) the servo now has 61.4 degrees at tt, 71.4 at ss_0C, 68.0 at ss_0C_lowcap and 60.7 at ff_70C, and the vref step settles with one swing at tt. The project's row pm_servo (at least 55 degrees, stability bench) keeps it.
 
-**Since then.** With clamp open in reset and vclamp through 100 Ohm, the servo kept 57.4 degrees at ff, 1.98 V, 0 C (stability bench, schematic of the sampler, extracted core). xcsg went to 55 x 20 um (about 2.2 pF), and after the OTA's later changes (note "Reset loop: C2 out of the reset state") pm_servo reads 60.1 to 72.8 degrees at the 16 conditions of the four corners at both supply and temperature ends (signoff sim of the stability bench).
+**Since then.** With clamp open in reset and vclamp through 100 Ohm, the servo kept 57.4 degrees at ff, 1.98 V, 0 C (stability deck of a run on commit 4bc01e8 edited by hand for C2 4.4 pF and C_H 10 um square, schematic of the sampler, extracted core). xcsg went to 55 x 20 um (about 2.2 pF), and after the OTA's later changes (note "Reset loop: C2 out of the reset state") pm_servo reads 60.1 to 72.8 degrees at the 16 conditions of the four corners at both supply and temperature ends (signoff sim of the stability bench on commit 4fe2422, extracted core, schematic sampler).
