@@ -173,7 +173,7 @@ class Parameters:
     tau: float
     v1_first: float
     v1_drift: float
-    ota_noise: float
+    cds_noise: float
     hold_noise: float
 
     @property
@@ -323,7 +323,7 @@ def noise_terms(folder, header, netlist):
     simulate("noise", folder, header, netlist)
     densities = noise.spectra(folder)
     return tuple(float(np.trapezoid(power, frequency))
-                 for frequency, power in (densities[name] for name in ("ota", "hold")))
+                 for frequency, power in (densities[name] for name in ("cds", "hold")))
 
 
 def measure(folder, header, netlist, vdd, temp):
@@ -335,7 +335,7 @@ def measure(folder, header, netlist, vdd, temp):
         sampler(folder, header, netlist)
     c_h = hold(folder, header, netlist)
     tau, v1_first, v1_drift = core(folder, header, netlist)
-    ota_noise, hold_noise = noise_terms(folder, header, netlist)
+    cds_noise, hold_noise = noise_terms(folder, header, netlist)
 
     return Parameters(
         vdd=vdd, kelvin=temp + 273.15,
@@ -345,7 +345,7 @@ def measure(folder, header, netlist, vdd, temp):
         ota_out=ota_out, ota_in=ota_in, ota_range=ota_range,
         buffer_in=buffer_in, buffer_out=buffer_out, buffer_range=buffer_range, a_b=a_b,
         tau=tau, v1_first=v1_first, v1_drift=v1_drift,
-        ota_noise=ota_noise, hold_noise=hold_noise,
+        cds_noise=cds_noise, hold_noise=hold_noise,
     )
 
 

@@ -89,7 +89,7 @@ def frame(p, current, noise=None):
     # the read's error in hold, both taken at out
     low, high = p.buffer_range
     clipped = clipped | (v3 < low) | (v3 > high)
-    out = (np.interp(v3, p.buffer_in, p.buffer_out) + noise.get("ota", 0.0)
+    out = (np.interp(v3, p.buffer_in, p.buffer_out) + noise.get("cds", 0.0)
            + noise.get("hold", 0.0))
     return out, clipped
 
@@ -101,7 +101,7 @@ def noise_draws(p, count, seed=SEED):
     # kT/C on the island. Each is drawn afresh every frame.
     kt = noise.BOLTZMANN * p.kelvin
     variances = {
-        "ota":    p.ota_noise,
+        "cds":    p.cds_noise,
         "clamp":  kt / p.c_island,
         "hold":   p.hold_noise,
     }
@@ -206,7 +206,7 @@ def describe(p):
 def describe_noise(p, gain):
     _, variances = noise_draws(p, 1)
     share = 2 * BAND[1] / FRAME_RATE
-    transfer = {"ota": 1.0, "clamp": p.a_b, "hold": 1.0}
+    transfer = {"cds": 1.0, "clamp": p.a_b, "hold": 1.0}
     for name, variance in variances.items():
         in_band = np.sqrt(variance * share) * transfer[name]
         print(f"  noise {name:8s} {np.sqrt(variance) * 1e6:8.1f} uV a sample at its node, "

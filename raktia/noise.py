@@ -68,17 +68,31 @@ def capacitance(folder, name):
     return -1.0 / (2 * np.pi * PROBE_FREQ * impedance.imag)
 
 
-def joined(folder, names):
-    # One spectrum from the pieces of a sweep, each starting where the last ended
-    frequency, density = spectrum(folder, names[0])
-    for name in names[1:]:
-        more_frequency, more_density = spectrum(folder, name)
-        keep = more_frequency > frequency[-1]
-        if more_frequency[0] > frequency[-1] * (1 + 1e-9) or not np.any(keep):
+def swept(folder, names, *vectors):
+    """One sweep from its pieces, each starting where the last ended: the
+    frequency and each vector given, concatenated."""
+    frequency, waves = None, None
+    for name in names:
+        record = raw.Record(folder / name)
+        more = record.real("frequency")
+        more_waves = [record.vector(vector) for vector in vectors]
+        if frequency is None:
+            frequency, waves = more, more_waves
+            continue
+        keep = more > frequency[-1] * (1 + 1e-9)
+        if more[0] > frequency[-1] * (1 + 1e-9) or not np.any(keep):
             raise raw.MeasureError(f"{folder / name}: does not continue the sweep at {frequency[-1]:.4g} Hz")
-        frequency = np.concatenate([frequency, more_frequency[keep]])
-        density = np.concatenate([density, more_density[keep]])
-    return frequency, density
+        frequency = np.concatenate([frequency, more[keep]])
+        waves = [np.concatenate([wave, add[keep]]) for wave, add in zip(waves, more_waves)]
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise raw.MeasureError(f"{folder}: frequency vector is not increasing")
+    return frequency, waves
+
+
+def joined(folder, names):
+    # One noise spectrum from the pieces of a sweep
+    frequency, (density,) = swept(folder, names, "onoise_spectrum")
+    return frequency, np.real(density)
 
 
 def spectra(folder):
@@ -92,7 +106,7 @@ def spectra(folder):
     from one .noise run, so that every source reaches it once with its own
     phase at both nodes.
     """
-    return {"ota": power_spectrum(folder, INTEGRATE_PIECES), "hold": power_spectrum(folder, HOLD_PIECES)}
+    return {"cds": power_spectrum(folder, INTEGRATE_PIECES), "hold": power_spectrum(folder, HOLD_PIECES)}
 
 
 def power_spectrum(folder, names):
@@ -122,7 +136,7 @@ def terms(folder, temp):
 
     # Sources of the integration state through CDS to the held value
     densities = spectra(folder)
-    ota = folded(*densities["ota"])
+    cds = folded(*densities["cds"])
 
     # Sampled kT/C at the clamp edge, through the buffer. The sample switch's
     # is part of the CDS read.
@@ -135,7 +149,7 @@ def terms(folder, temp):
     # Read error in hold
     hold = folded(*densities["hold"])
 
-    variances = {"CDS read": ota, "kT/C clamp": clamp, "hold read error": hold}
+    variances = {"CDS read": cds, "kT/C clamp": clamp, "hold read error": hold}
     total = np.sqrt(sum(variances.values()))
     return {"terms": variances, "total": total, "gain": gain, "ac_gain": ac_gain,
             "inoise_pa": total / gain * 1e12, "clamp_c": clamp_c, "hold_c": hold_c,

@@ -128,32 +128,10 @@ def sinc4(frequency):
 
 
 def printed(log, name, path, positive=True):
-    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if len(values) != 1:
-        raise CheckError(f"{path}: no single value of {name}")
-    value = float(values[0])
-    if not np.isfinite(value) or (positive and value <= 0):
-        raise CheckError(f"{path}: {name} = {values[0]} is not a {'positive ' if positive else ''}number")
+    value = blocks.echoed(log, name, path)
+    if positive and value <= 0:
+        raise CheckError(f"{path}: {name} = {value} is not a positive number")
     return value
-
-
-def joined(folder, names, *vectors):
-    frequency, waves = None, None
-    for name in names:
-        record = raw.Record(folder / name)
-        more = np.real(record.vector("frequency")).astype(float)
-        more_waves = [record.vector(vector) for vector in vectors]
-        if frequency is None:
-            frequency, waves = more, more_waves
-            continue
-        keep = more > frequency[-1] * (1 + 1e-9)
-        if more[0] > frequency[-1] * (1 + 1e-9) or not np.any(keep):
-            raise CheckError(f"{folder / name}: does not continue the sweep at {frequency[-1]:.4g} Hz")
-        frequency = np.concatenate([frequency, more[keep]])
-        waves = [np.concatenate([wave, add[keep]]) for wave, add in zip(waves, more_waves)]
-    if np.any(np.diff(frequency) <= 0):
-        raise CheckError(f"{folder}: frequency vector is not increasing")
-    return frequency, waves
 
 
 def fine_grid():
@@ -218,7 +196,7 @@ def read_transfers(folder, log, temp, seconds):
     hold = {}
     for source in SOURCES:
         names = [f"check_hold_{source}_{piece}.raw" for piece in PIECES]
-        hold_frequency, (out, delayed) = joined(folder, names, "v(out)", "v(dl_b)")
+        hold_frequency, (out, delayed) = noise.swept(folder, names, "v(out)", "v(dl_b)")
         hold[source] = (hold_frequency, np.abs(out - delayed) ** 2)
 
     return {"ota_density": ota_density, "tail_gm": tail_gm, "tail_density": tail_density,

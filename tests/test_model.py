@@ -25,7 +25,7 @@ def ideal(**changes):
         ota_out=v1, ota_in=0.64 - (v1 - 0.85) / 1e6, ota_range=(-1.0, 3.0),
         buffer_in=v1, buffer_out=v1.copy(), buffer_range=(-1.0, 3.0), a_b=1.0,
         tau=0.3e-6, v1_first=0.85, v1_drift=0.0,
-        ota_noise=0.0, hold_noise=0.0,
+        cds_noise=0.0, hold_noise=0.0,
     )
     values.update(changes)
     return blocks.Parameters(**values)
@@ -164,10 +164,10 @@ def test_fold_check_fails_a_factor_two():
 def test_read_noise_reaches_the_input():
     # The CDS read's variance at out (the sample's kT/C among it) and the
     # clamp's kT/C on the island
-    p = ideal(ota_noise=(300e-6) ** 2)
+    p = ideal(cds_noise=(300e-6) ** 2)
     reading, _, gain = model.record(p, 0.0, 65536)
     kt = noise.BOLTZMANN * p.kelvin
-    expected = np.sqrt(p.ota_noise + kt / p.c_island) / (gain * 1e6)
+    expected = np.sqrt(p.cds_noise + kt / p.c_island) / (gain * 1e6)
     expected *= np.sqrt(2 * (model.BAND[1] - model.BAND[0]) / model.FRAME_RATE)
     assert model.band_rms(reading) == pytest.approx(expected, rel=0.05)
 
@@ -251,4 +251,4 @@ def test_garbled_sampler_record_fails(tmp_path, monkeypatch):
 
 def test_parameters_are_complete():
     names = {field.name for field in dataclasses.fields(blocks.Parameters)}
-    assert {"c1", "c2", "c_h", "c_p", "a_s", "a_b", "ota_noise"} <= names
+    assert {"c1", "c2", "c_h", "c_p", "a_s", "a_b", "cds_noise", "hold_noise"} <= names
