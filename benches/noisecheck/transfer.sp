@@ -48,6 +48,17 @@ cadc  out 0 2p
 itail tail 0 dc 0 ac 0
 
 * ------------------------------------------------------------------------------
+* Tail gm
+* ------------------------------------------------------------------------------
+* A second buffer with its tail pinned at the first one's level reads the tail
+* device's gm as the current through vpin per volt on its gate. Device probes
+* do not reach an extracted cell.
+vgm   vbn_gm vbn   dc 0
+vin_gm in_gm 0     dc 0.9
+xgm   in_gm out_gm vbn_gm vdd 0 tail_gm buffer_tail
+vpin  tail_gm 0    dc 0.3
+
+* ------------------------------------------------------------------------------
 * Read error in hold
 * ------------------------------------------------------------------------------
 * out(t) - a_b v3(t - 6.5 us) through the noise bench's matched line, whose
@@ -65,8 +76,14 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply_level = $&supply
-let tail_gm = @m.xbuf.xtail.msky130_fd_pr__nfet_01v8[gm]
+let tail_level = v(tail)
+let input_level = v(v3)
+alter vpin dc = $&tail_level
+alter vin_gm dc = $&input_level
+dc vgm -1m 1m 1m
+let tail_gm = (i(vpin)[0] - i(vpin)[2]) / 2m
 print tail_gm
+setplot op1
 
 * integration: the OTA's noise referred to vinj
 noise v(v1) vinj dec 100 1 1g
