@@ -48,9 +48,4 @@ xinv_n   rst     rst_n vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 xbypass1 ibias   rst   vbn   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xbypass2 ibias   rst   f8    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* ------------------------------------------------------------------------------
-* Wire load estimates
-* ------------------------------------------------------------------------------
-cwire_ibias ibias vss 5f
-cwire_vbn   vbn   vss 10f
 .ends bias_tree
