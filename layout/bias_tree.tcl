@@ -13,7 +13,7 @@ source layout/common.tcl
 schematic bias_tree
 set stages [units xfilter]
 set ld     [size xdiode l]
-set fingers 2
+set fingers 1
 set wd     [expr {[size xdiode w] / $fingers}]
 set lf     [size xfilter1 l]
 set cap    [size xcap w]
@@ -118,27 +118,31 @@ strap m1 $xibias 0 $xleft 0
 # ------------------------------------------------------------------------------
 # Reference diode
 # ------------------------------------------------------------------------------
-# Two fingers with a dummy at each end on the same poly pitch. Each dummy
-# shares the diode's outer source contact, and its gate is tied to its own
-# outer contact on vss. Fingers of 1 um would raise vbn by 5.7 mV at tt over
-# the single 4 um device through the narrow-width shift, so they stay at 2 um.
+# One 4 um finger, as in the schematic, with a dummy of the same size a
+# diffusion gap away at each end, every terminal of it on vss. Narrower fingers
+# shift vbn through the kit's width bins (note "Layout: finger width of the
+# bias diode").
 
-set bottom -5.6
+set bottom [expr {-3.6 - $wd}]
 set rail   [expr {$bottom + $wd + 1.2}]
-lassign [tail bias_diode $xa $bottom $wd $ld $fingers $rail] - right centre bar -
-set pitch [expr {$ld + 0.29}]
+lassign [tail bias_diode $xa $bottom $wd $ld $fingers $rail] - - centre bar -
+set pitch  [expr {$ld + 0.29}]
+set xdrain [expr {$xa + (1 - $fingers / 2.0) * $pitch}]
 foreach side {-1 1} {
-    set xdummy [expr {$xa + $side * ($fingers / 2.0 + 0.5) * $pitch}]
-    set xouter [expr {$xdummy + $side * $pitch / 2}]
+    set xdummy [expr {$xa + $side * (($fingers + 1) / 2.0 * $pitch + 0.6)}]
     place bias_dummy $xdummy [expr {$bottom + $wd / 2.0 - 0.155}]
-    rect m1 [expr {$xouter - 0.115}] [expr {$bottom + $wd}] [expr {$xouter + 0.115}] $rail
+    foreach contact {-1 1} {
+        set xc [expr {$xdummy + $contact * $pitch / 2}]
+        rect m1 [expr {$xc - 0.115}] [expr {$bottom + $wd}] [expr {$xc + 0.115}] $rail
+    }
+    set xouter [expr {$xdummy + $side * $pitch / 2}]
     strap m1 $xdummy $bar $xouter $bar
     rect m1 [expr {$xouter - 0.115}] [expr {$bar - 0.115}] [expr {$xouter + 0.115}] $bottom
 }
 
 via 1 $xa $bar
 strap m2 $xa $bar $xa $centre 0.14
-strap m2 $xibias $centre $right $centre 0.14
+strap m2 $xibias $centre $xdrain $centre 0.14
 strap m2 $xibias $centre $xibias $top 0.14
 
 # ------------------------------------------------------------------------------
