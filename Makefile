@@ -14,7 +14,7 @@ LOGIC   := build/logic/phase_sequencer.spice
 RTL_SIM := build/logic/bench
 VVP     := build/logic/offset_sequencer.vvp
 LAYOUT  := build/layout/ota.gds
-DRAWN   := build/layout/ota.oriented.spice build/layout/integrator.oriented.spice
+DRAWN   := build/layout/ota.oriented.spice build/layout/integrator.oriented.spice build/layout/cds_sampler.oriented.spice
 PLOT_PY ?= $(PYTHON_EXE)
 
 # Benches run their measurement as python3 -m raktia.*, so the environment's
@@ -118,6 +118,8 @@ layout:
 	rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	! grep -i '^error' build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cds_sampler.tcl > build/layout/cds_sampler.log 2>&1 < /dev/null
+	! grep -i '^error' build/layout/cds_sampler.log
 	$(PLOT_PY) scripts/plots/layout_png.py build/layout/core.gds doc/figures/core_layout.png "layout/core.tcl (make layout)"
 
 # The benches simulate Magic's extraction with each MOS's source on its rail
@@ -127,7 +129,7 @@ $(DRAWN) &:
 
 extract: layout
 	signoff extract scripts/layout/extract.toml
-	for cell in ota integrator; do \
+	for cell in ota integrator cds_sampler; do \
 	  python3 scripts/layout/orient.py build/extracted/$$cell.spice build/layout/$$cell.oriented.spice || exit 1; \
 	done
 

@@ -47,11 +47,4 @@ xicn     clamp_b  clamp    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xicp     clamp_b  clamp    vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 2x for equal edges
 xisn     sample_b sample   vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 xisp     sample_b sample   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 2x for equal edges
-
-* ------------------------------------------------------------------------------
-* Wire load estimates
-* ------------------------------------------------------------------------------
-cwire_v2       v2       vss 5f
-cwire_clamp_b  clamp_b  vss 2f
-cwire_sample_b sample_b vss 2f
 .ends cds_sampler
