@@ -63,8 +63,8 @@ load cds_sampler
 # ------------------------------------------------------------------------------
 # Switches and inverters
 # ------------------------------------------------------------------------------
-# Source and drain lanes step 0.45 um out from the contacts, so the v2 and out
-# lanes of the sample TG do not run side by side at minimum spacing. A dummy's
+# Source and drain lanes sit 0.45 um either side of the gate, outside the
+# contacts, so the v2 and out lanes of the sample TG are not at minimum spacing. A dummy's
 # two contacts are joined in m1 and take one lane.
 
 proc lane {net x from} {
