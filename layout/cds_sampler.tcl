@@ -96,6 +96,20 @@ proc transistor {name x bottom top} {
         rect m1 [expr {$x - $offset - 0.115}] [expr {$y - 0.13}] [expr {$x + $offset + 0.115}] [expr {$y + 0.13}]
         set terminals [list -1 $drain 0.45]
     }
+    # The sample TG's out side runs right at mid-height into the out dummy's
+    # contact, so no out wire climbs beside the v2 lanes (note "Layout: v2 to
+    # out coupling in the sampler"). The NMOS's wire crosses the PMOS's gate
+    # lane, so the NMOS's own gate lane is carried up across it as well, and out
+    # couples to sample and sample_b alike.
+    if {[dict exists $::join $name]} {
+        set xc [expr {$x + $offset}]
+        set middle [expr {$bottom + $height / 2}]
+        rect m1 [expr {$xc - 0.115}] [expr {$middle - 0.115}] [dict get $::join $name] [expr {$middle + 0.115}]
+        if {$name eq "xsn"} {
+            rect m2 [expr {$xg - 0.14}] $gate [expr {$xg + 0.14}] [expr {$middle + 0.1}]
+        }
+        set terminals [lrange $terminals 0 2]
+    }
     foreach {side terminal rise} $terminals {
         set xc [expr {$x + $side * $offset}]
         set xl [expr {$x + $side * 0.45}]
@@ -106,6 +120,12 @@ proc transistor {name x bottom top} {
         lane $terminal $xl $y
     }
 }
+
+# Left contact of each out dummy, where the sample TG's out side joins
+set xsample [expr {1.0 + [lsearch -index 0 $columns xsn] * $cpitch}]
+set xdummy  [expr {$xsample + $cpitch + 1.5}]
+set join [dict create xsn [expr {$xdummy - [size xdsn_out l] / 2 - 0.145}] \
+                      xsp [expr {$xdummy + $poffset - [size xdsp_out l] / 2 - 0.145}]]
 
 # The out dummies stand 1.5 um further off. At the plain pitch the sample TG's
 # PMOS gate lane (sample_b) passes 1.2 um from their out contacts, and the
