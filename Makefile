@@ -14,8 +14,9 @@ LOGIC   := build/logic/phase_sequencer.spice
 RTL_SIM := build/logic/bench
 VVP     := build/logic/offset_sequencer.vvp
 LAYOUT  := build/layout/ota.gds
-DRAWN   := build/layout/ota.oriented.spice build/layout/integrator.oriented.spice \
-           build/layout/bias_tree.oriented.spice
+CELLS   := ota integrator cds_sampler bias_tree
+SCRIPTS := core cds_sampler bias_tree
+DRAWN   := $(CELLS:%=build/layout/%.oriented.spice)
 PLOT_PY ?= $(PYTHON_EXE)
 
 # Benches run their measurement as python3 -m raktia.*, so the environment's
@@ -107,9 +108,9 @@ signoff: setup
 	signoff run signoff/core.toml
 
 # ------------------------------------------------------------------------------
-# Drawn core
+# Drawn cells
 # ------------------------------------------------------------------------------
-# The core is redrawn on every call, because a planted fault patches its
+# The cells are redrawn on every call, because a planted fault patches their
 # sources in a copy whose file times are not to be trusted.
 $(LAYOUT):
 	$(MAKE) layout
@@ -117,10 +118,13 @@ $(LAYOUT):
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/*.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bias_tree.tcl >> build/layout/magic.log 2>&1 < /dev/null
-	! grep -i '^error' build/layout/magic.log
-	$(PLOT_PY) scripts/plots/layout_png.py build/layout/core.gds doc/figures/core_layout.png "layout/core.tcl (make layout)"
+	for script in $(SCRIPTS); do \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$script.tcl \
+	    > build/layout/$$script.log 2>&1 < /dev/null || exit 1; \
+	  ! grep -i '^error' build/layout/$$script.log || exit 1; \
+	  $(PLOT_PY) scripts/plots/layout_png.py build/layout/$$script.gds doc/figures/$${script}_layout.png \
+	    "layout/$$script.tcl (make layout)" || exit 1; \
+	done
 
 # The benches simulate Magic's extraction with each MOS's source on its rail
 # (scripts/layout/orient.py).
@@ -129,7 +133,7 @@ $(DRAWN) &:
 
 extract: layout
 	signoff extract scripts/layout/extract.toml
-	for cell in ota integrator bias_tree; do \
+	for cell in $(CELLS); do \
 	  python3 scripts/layout/orient.py build/extracted/$$cell.spice build/layout/$$cell.oriented.spice || exit 1; \
 	done
 
