@@ -14,7 +14,7 @@ LOGIC   := build/logic/phase_sequencer.spice
 RTL_SIM := build/logic/bench
 VVP     := build/logic/offset_sequencer.vvp
 LAYOUT  := build/layout/ota.gds
-DRAWN   := build/layout/ota.oriented.spice build/layout/integrator.oriented.spice
+DRAWN   := build/layout/ota.oriented.spice build/layout/integrator.oriented.spice build/layout/buffer.oriented.spice
 PLOT_PY ?= $(PYTHON_EXE)
 
 # Benches run their measurement as python3 -m raktia.*, so the environment's
@@ -117,6 +117,7 @@ layout:
 	mkdir -p build/layout
 	rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/buffer.tcl >> build/layout/magic.log 2>&1 < /dev/null
 	! grep -i '^error' build/layout/magic.log
 	$(PLOT_PY) scripts/plots/layout_png.py build/layout/core.gds doc/figures/core_layout.png "layout/core.tcl (make layout)"
 
@@ -127,7 +128,7 @@ $(DRAWN) &:
 
 extract: layout
 	signoff extract scripts/layout/extract.toml
-	for cell in ota integrator; do \
+	for cell in ota integrator buffer; do \
 	  python3 scripts/layout/orient.py build/extracted/$$cell.spice build/layout/$$cell.oriented.spice || exit 1; \
 	done
 

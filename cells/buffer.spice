@@ -18,20 +18,15 @@ xpair_fb  out    out    tail tail sky130_fd_pr__nfet_01v8_lvt w=22   l=3.8 ad=6.
 * ------------------------------------------------------------------------------
 * Very wide to hold V_SG near 0.82 V at ss, 0 C, which sets the top of the input
 * range. A longer L raises V_SG and costs more range than it gains in offset.
-* The output device is 6.3% narrower than the diode. The diode sits 0.18 V
+* The output device is 6% narrower than the diode. The diode sits 0.18 V
 * above out at 0.5 vdd, and the ratio sets the buffer's fixed offset so that the
 * channel's offset at tt lies about as far from zero at 27 C as at 70 C.
-xload_in  mirror mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=1000 l=0.6 ad=290   as=290   pd=2000.58 ps=2000.58
-xload_out out    mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=937  l=0.6 ad=271.73 as=271.73 pd=1874.58 ps=1874.58
+xload_in  mirror mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=1000 l=0.6 ad=290   as=290   pd=2000.58 ps=2000.58   $ 100 fingers of 10 um
+xload_out out    mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=940  l=0.6 ad=272.6  as=272.6  pd=1880.58 ps=1880.58   $ 94 fingers of 10 um, so the ratio is a finger count (937 before)
 
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
 xtail     tail   vbn    vss  vss  sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32  as=2.32  pd=16.58   ps=16.58    $ 2 uA at 4 um per uA
 
-* ------------------------------------------------------------------------------
-* Wire load estimates
-* ------------------------------------------------------------------------------
-cwire_tail   tail   vss 2f
-cwire_mirror mirror vss 3f
 .ends buffer
