@@ -158,7 +158,7 @@ model: setup
 RECORD    ?= doc/runs/$(shell cat doc/runs/current 2>/dev/null)
 RUN       ?= build/signoff/raktia
 CORE      ?= build/signoff/core
-SCHEMATIC := channel offset startup noise stability steps ota model
+SCHEMATIC := channel offset startup noise stability steps ota model buffer
 
 datasheet: $(STAMP)
 	$(PYTHON) scripts/datasheet/build.py $(RECORD) doc/datasheet.md

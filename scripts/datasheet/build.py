@@ -148,16 +148,27 @@ def logic_table(figures):
     return "\n".join(lines)
 
 
+CORE_ROWS = [("pm_reset_core", "Reset-loop phase margin, OTA and integrator", "deg", "{:.1f}"),
+             ("a_s_sampler", "Attenuation a_s, CDS sampler", "V/V", "{:.4f}"),
+             ("buffer_window", "Input window high edge, buffer", "V", "{:.3f}"),
+             ("bias_settle", "vbn error at the first sample of frame 1, bias tree", "mV", "{:.3f}")]
+
+
 def core_table(run, core):
+    areas = run.get("areas", {})
     lines = [f"That run ended SIGNOFF {run['core_verdict']}, and its items are DRC (Magic and the kit's "
-             f"KLayout deck), LVS and extraction of both cells, and one row of the stability bench on them.", "",
+             f"KLayout deck), LVS and extraction of every cell, and one row of a bench on each cell alone.", "",
+             "The table gives the area of each cell's bounding box.", "",
              "| Cell | Area, um2 |", "|---|---|"]
-    for cell, area in run.get("areas", {}).items():
+    for cell, area in areas.items():
         lines.append(f"| {cell} | {area:.0f} |")
-    lines += ["", "The drawn cells' own reset-loop margin (signoff/core.toml, extracted) is "
-              + ", ".join(f"{value:.1f} deg at {corner}"
-                          for corner in CORNERS if (entries := core.get(("pm_reset_core", corner)))
-                          for _, value, _ in entries[:1]) + "."]
+    lines.append(f"| analog blocks, sum | {sum(areas.values()):.0f} |")
+    corners = [corner for corner in CORNERS if any((name, corner) in core for name, *_ in CORE_ROWS)]
+    lines += ["", "The table gives each cell's own row at the corners of signoff/core.toml (extracted).", "",
+              "| Row | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for name, about, unit, form in CORE_ROWS:
+        cells = [form.format(entries[0][1]) if (entries := core.get((name, corner))) else "-" for corner in corners]
+        lines.append(f"| {about} ({name}) | {unit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
