@@ -18,11 +18,11 @@ xpair_fb  out    out    tail tail sky130_fd_pr__nfet_01v8_lvt w=22   l=3.8 ad=6.
 * ------------------------------------------------------------------------------
 * Very wide to hold V_SG near 0.82 V at ss, 0 C, which sets the top of the input
 * range. A longer L raises V_SG and costs more range than it gains in offset.
-* The output device is 6% narrower than the diode. The diode sits 0.18 V
+* The output device is 8% narrower than the diode. The diode sits 0.18 V
 * above out at 0.5 vdd, and the ratio sets the buffer's fixed offset so that the
 * channel's offset at tt lies about as far from zero at 27 C as at 70 C.
 xload_in  mirror mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=1000 l=0.6 ad=290   as=290   pd=2000.58 ps=2000.58   $ 100 fingers of 10 um
-xload_out out    mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=940  l=0.6 ad=272.6  as=272.6  pd=1880.58 ps=1880.58   $ 94 fingers of 10 um, so the ratio is a finger count (937 before)
+xload_out out    mirror vdd  vdd  sky130_fd_pr__pfet_01v8     w=920  l=0.6 ad=266.8  as=266.8  pd=1840.58 ps=1840.58   $ 92 fingers of 10 um, the ratio that centres the channel's offset between 27 and 70 C
 
 * ------------------------------------------------------------------------------
 * Tail

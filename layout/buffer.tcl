@@ -44,16 +44,19 @@ device buffer_tail sky130_fd_pr__nfet_01v8     [list w $ht l $lt nf 2 topc 1 bot
 set tdiff [extent ndiff]
 set tpad  [lindex [extent m1] 3]
 
-# Drains in mirror symmetry about the centre one, which takes out. Each half
-# spreads its out drains evenly among the mirror drains.
+# Drains in mirror symmetry about the middle of the row, each half spreading
+# its out drains evenly among the mirror drains. An odd count of drains puts
+# one in the middle, on out or mirror as the count of out drains needs.
+set units   [expr {$nout / 2}]
 set half    [expr {$drains / 2}]
-set outhalf [expr {($nout / 2 - 1) / 2}]
+set outhalf [expr {$units / 2}]
+set middle  [expr {$drains % 2 ? ($units % 2 ? "out" : "mirror") : ""}]
 set left {}
 for {set i 0} {$i < $half} {incr i} {
     set step [expr {int(floor(($i + 1) * $outhalf / double($half) + 0.5) - floor($i * $outhalf / double($half) + 0.5))}]
     lappend left [expr {$step ? "out" : "mirror"}]
 }
-set pattern [concat $left out [lreverse $left]]
+set pattern [concat $left $middle [lreverse $left]]
 if {[llength [lsearch -all $pattern out]] * 2 != $nout} {error "mirror pattern does not give $nout out fingers"}
 
 proc strip {x y1 y2} {rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2}

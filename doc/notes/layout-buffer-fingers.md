@@ -19,3 +19,5 @@
 | ff_70C | extracted | 0.468 | 1.626 | 0.98933 | +1.467 |
 
 Note that the ratio was set for the channel's offset at tt (note "Offset: the buffer's fixed part"), so the channel's offset at tt will move by about 8 pA (0.36 mV at 47 MOhm) once the drawn buffer is simulated.
+
+**Since then.** The output device went to 92 fingers (920 um), which recentres the channel's offset between 27 and 70 C with every block extracted (note "Offset: the drawn back end"). The buffer bench then reads an offset of -1.46 mV at tt on the extraction.
