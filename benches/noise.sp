@@ -123,7 +123,10 @@ setplot previous
 write noise_hold_high.raw onoise_spectrum
 
 * gain: two frames at +6 and -6 nA, read in cycle 5 of the frames after them;
-* g from what v3 moves after each second sample edge against the lag there
+* g from what v3 moves after each second sample edge against the lag there.
+* v3 is taken at the end of that cycle, once the lag has settled and before rst
+* steps v1, because the sampler's v2-to-out coupling carries that step onto v3
+* as a signal term of the gain, not of the lag.
 alter ehold gain = 0
 alter rdc = 1e15
 alter vrsts dc = $supply_level
@@ -133,10 +136,10 @@ tran 5n 38u 0 5n
 write noise_gain.raw v(out) v(v3)
 meas tran edge_v3_0 find v(v3) at=14.99u
 meas tran edge_out_0 find v(out) at=14.99u
-meas tran read_v3_0 find v(v3) at=21.5u
+meas tran read_v3_0 find v(v3) at=15.95u
 meas tran edge_v3_1 find v(v3) at=30.99u
 meas tran edge_out_1 find v(out) at=30.99u
-meas tran read_v3_1 find v(v3) at=37.5u
+meas tran read_v3_1 find v(v3) at=31.95u
 let moved = (read_v3_1 - edge_v3_1) - (read_v3_0 - edge_v3_0)
 let lagged = ($follow_gain * edge_v3_1 - edge_out_1) - ($follow_gain * edge_v3_0 - edge_out_0)
 let lag_gain = moved / lagged

@@ -152,7 +152,8 @@ write check_hold_inp_high.raw v(out) v(dl_b)
 alter vinj ac = 0
 
 * gain: the noise bench's two frames and its g, from what v3 moves after each
-* second sample edge against the follower's lag there
+* second sample edge against the follower's lag there, up to the end of that
+* cycle, as in the noise bench
 alter ehold gain = 0
 alter rdc = 1e15
 alter vrsts dc = $supply_level
@@ -161,10 +162,10 @@ option method=gear
 tran 5n 38u 0 5n
 meas tran edge_v3_0 find v(v3) at=14.99u
 meas tran edge_out_0 find v(out) at=14.99u
-meas tran read_v3_0 find v(v3) at=21.5u
+meas tran read_v3_0 find v(v3) at=15.95u
 meas tran edge_v3_1 find v(v3) at=30.99u
 meas tran edge_out_1 find v(out) at=30.99u
-meas tran read_v3_1 find v(v3) at=37.5u
+meas tran read_v3_1 find v(v3) at=31.95u
 let moved = (read_v3_1 - edge_v3_1) - (read_v3_0 - edge_v3_0)
 let lagged = ($follow_gain * edge_v3_1 - edge_out_1) - ($follow_gain * edge_v3_0 - edge_out_0)
 let lag_gain = moved / lagged
