@@ -249,7 +249,7 @@ The first transistor channel and two later revisions of the plan were read again
 4. Review of revision 4: the whole range
 =========================================
 
-The measurements after revision 3 and a fresh review of the plan's Section 9 found the faults below. The table gives the case, the fix taken into the design and the test or run that covers it. Status figures come from the sign-off run that .ci/run made on a clean clone of commit 1f1831f (sampler, buffer and bias tree from their schematics, the OTA and the integrator extracted), unless another run is named. The drawn sampler, buffer and bias tree and the gain ranges with the overrange output are not built yet, so R34 is judged on the schematic sampler, and R36, R37, R39 and R40 have no test yet.
+The measurements after revision 3 and a fresh review of the plan's Section 9 found the faults below. The table gives the case, the fix taken into the design and the test or run that covers it. Status figures come from the sign-off run that .ci/run made on a clean clone of commit a66f4d0, with all five analog blocks extracted, and from the schematic runs on the same clone, unless another run is named. The gain ranges with the overrange output are not built yet, so R36, R37, R39 and R40 have no test yet.
 
 .. list-table::
    :header-rows: 1
@@ -266,19 +266,19 @@ The measurements after revision 3 and a fresh review of the plan's Section 9 fou
      - Serious
      - The noise row runs at both temperature and supply ends at every corner (lock). C2 5.48 pF and C_H 176 fF, clamp open while rst is high, the buffer pair at half its gate area (note "Gain: the low end after the larger hold capacitor").
      - noise row, 16 conditions.
-     - Met, 2.52 pA at ss, 1.62 V, 70 C at the worst (estimate), 1.77 pA at the best. The 2.4 pA aim is missed by 0.12 pA at that condition and held at the other 15; the CDS read holds it (note "Noise: the stretch row").
+     - Met, 2.39 pA at ss, 1.62 V, 70 C at the worst (estimate), 1.67 pA at the best, so the 2.4 pA aim is held at all 16 conditions, by 0.01 pA at the worst. The full schematic reads 2.49 pA there. The CDS read holds it (note "Noise: the stretch row"), and g is taken before rst steps v1 (note "Noise: the edge term with the drawn sampler").
    * - R30
      - The reset loop kept 55.7 degrees at ff, 1.98 V, 0 C.
      - Serious
      - clamp open while rst is high, so C2 never loads the reset loop; stage 2 of seven units, nulling device 1/2.8 um, Miller capacitor 34.5 um (note "Reset loop: C2 out of the reset state").
      - pm_reset and pm_integrate rows, 16 conditions, vclamp through 100 Ohm; the integration loop in the cycle 6 state with C2 on vclamp is its own probe.
-     - Met. pm_reset 59.3 to 76.5 degrees, the worst at ff, 1.98 V, 0 C; pm_integrate 88.3 to 94.8 degrees.
+     - Met. pm_reset 58.3 to 75.2 degrees, the worst at ff, 1.98 V, 0 C; pm_integrate 88.1 to 94.6 degrees.
    * - R31
      - A checkout path with capitals removed the co-simulated sequencer without an error.
      - Serious
      - The .vvp is reached by a lowercase name in each run folder (raktia/cosim.py); a run whose co-simulation did not load, or whose sample phase never toggles, fails (note "d_cosim: the sequencer's .vvp under a folder with capitals").
      - make cosim-check in .ci/run (the offset bench and check_spice.py --cosim in a clone under a folder with capitals, and both failing without the .vvp); tests/test_cosim.py.
-     - Met. cosim-check passed in the .ci/run of 1f1831f.
+     - Met. cosim-check passed in the .ci/run of a66f4d0.
    * - R32
      - The hold phase counted the buffer's noise twice.
      - Serious
@@ -290,19 +290,19 @@ The measurements after revision 3 and a fresh review of the plan's Section 9 fou
      - Minor
      - The bench refers its figure to the gain of a two-frame transient of its own and prints the AC gain beside it.
      - noise bench post log.
-     - Met. 42.15 against 40.80 MOhm at ss, 1.62 V, 70 C (noise bench).
+     - Met. 41.81 against 40.58 MOhm at ss, 1.62 V, 70 C (noise bench).
    * - R34
      - C2 = 3 pF did not keep 5% of gain margin at ss_0C with a larger C_H.
      - Serious
      - C2 5.48 pF, about 27 times C_H + C_p, and clamp open while rst is high.
      - channel gain at ss_0C.
-     - Met on the schematic sampler, 42.47 MOhm at ss_0C (6.2% above 40) and 54.16 MOhm at ss_0C_lowcap. The extracted sampler is not built yet.
+     - Met on the extracted sampler, 42.21 MOhm at ss_0C (5.5% above 40) and 53.78 MOhm at ss_0C_lowcap. The drawn sampler alone gives a_s of 0.9596 to 0.9604 at the corners of signoff/core.toml against 0.941, with C_H + C_p at 236 fF in the noise bench. Its layout keeps v2 to out at 0.57 fF (note "Layout: v2 to out coupling in the sampler"). Magic also counts 236 fF from in to v2 beside C2's own MIM, met4 over met3 inside the plate, which raises a_s by at most 0.17% if the plate shields it.
    * - R35
      - The integration loop cannot be slowed to cut the OTA's noise, because the step to vpre left at the first sample is offset.
      - Serious
      - Stage 2 of seven units and the Miller capacitor at 34.5 um hold the loop's crossing with C2 on v1 in cycles 5 and 6.
      - offset, 30 draws at 27 and 70 C; steps bench prints ramp_left_mv; stability bench prints fc_settle_mhz.
-     - Met. Time constant 0.37 us at tt, 27 C, and 0.39 us at 70 C (stability bench); offset -54.3 to 55.2 pA at 27 C and -77.9 to 34.4 pA at 70 C (mean and 3 sigma of 30 draws), -90.9 pA at 70 C on the full schematic.
+     - Met. Time constant 0.37 us at tt, 27 C (stability bench); offset -63.0 to 78.4 pA at 27 C and -86.0 to 57.4 pA at 70 C (mean and 3 sigma of 30 draws), -73.9 to 83.2 pA on the full schematic. The buffer's mirror ratio (92 of 100 fingers) centres the offset between the two temperatures (note "Offset: the drawn back end").
    * - R36
      - The range rows skipped the corner where the gain binds.
      - Serious
@@ -338,16 +338,16 @@ The measurements after revision 3 and a fresh review of the plan's Section 9 fou
      - Minor
      - No current added. Two more stage 2 units share the OTA's tail current with the rest.
      - power row.
-     - Met. 25.44 uW at tt (25.74 uW on the full schematic).
+     - Met. 24.97 uW at tt (25.74 uW on the full schematic).
    * - R42
      - The reset loop's margin rested on vclamp's source resistance.
      - Serious
      - clamp open while rst is high, so neither the reset loop nor the servo sees vclamp; the stability benches drive vclamp through 100 Ohm.
      - pm_reset, pm_integrate and pm_servo with vclamp through 100 Ohm.
-     - Met. pm_servo 61.0 to 72.8 degrees at the four corners, and 60.1 degrees or more at the 16 conditions that the stability bench prints.
+     - Met. pm_servo 60.3 to 72.3 degrees at the four corners, and 59.4 degrees or more at the 16 conditions that the stability bench prints.
    * - R2 (again)
      - The buffer's low window edge, 0.514 V against 0.40 V at ss_0C.
      - Serious
      - Three attempts (notes "Buffer window, attempt 1" to "attempt 3"): none meets the row at a buffer current that keeps inl, so the row carries out_of_reach.
      - buffer_low and buffer_high at ss_0C; inl at ss_0C_lowcap.
-     - Out of reach, listed in signoff/pending. 0.540 V with the half-area pair; buffer_high 1.174 V; inl 0.24% at ss_0C_lowcap.
+     - Out of reach, listed in signoff/pending. 0.536 V on the drawn buffer; buffer_high 1.188 V; inl 0.20% at ss_0C_lowcap.
