@@ -23,7 +23,7 @@ device bias_dummy  sky130_fd_pr__nfet_01v8 [list w $wd l $ld nf 1 topc 0 botc 1]
 device bias_filter sky130_fd_pr__nfet_01v8 [list w [size xfilter1 w] l $lf nf 1 topc 1 botc 0]
 device bias_cap    sky130_fd_pr__cap_mim_m3_1 [list w $cap l $cap]
 foreach name {xbypass1 xbypass2 xinv_n xinv_p} {
-    set model [regexp -inline -nocase {sky130_fd_pr__[np]fet_01v8} [regexp -inline -line -nocase "^$name\\s.*" $::schematic]]
+    set model [model $name]
     device bias_$name $model [list w [size $name w] l [size $name l] nf 1 topc 0 botc 1]
 }
 

@@ -22,7 +22,7 @@ set columns {
     {xdsn_v2 xdsp_v2} {xsn xsp} {xdsn_out xdsp_out}
 }
 foreach name [concat {*}$columns] {
-    set model [regexp -inline -nocase {sky130_fd_pr__[np]fet_01v8\w*} [regexp -inline -line -nocase "^$name\\s.*" $::schematic]]
+    set model [model $name]
     device cds_$name $model [list w [size $name w] l [size $name l] nf 1 topc 0 botc 1]
     set diff($name) [extent [expr {[string match *pfet* $model] ? "pdiff" : "ndiff"}]]
     set pad($name) [extent pc]
@@ -32,12 +32,6 @@ foreach {cell name} {cds_c2 xc2 cds_ch xch} {
     device $cell sky130_fd_pr__cap_mim_m3_1 [list w [size $name w] l [size $name l]]
     set plate($name) [extent m3]
     set top($name) [extent mimcc]
-}
-
-proc tallest {names} {
-    set most 0
-    foreach name $names {set most [expr {max($most, [size $name w])}]}
-    return $most
 }
 
 set ntop  [tallest [lmap pair $columns {lindex $pair 0}]]
@@ -75,17 +69,8 @@ proc lane {net x from} {
 }
 
 proc transistor {name x bottom top} {
-    lassign $::diff($name) - y1 - y2
-    lassign $::pad($name) - g1 - g2
-    set offset [expr {[size $name l] / 2 + 0.145}]
-    place cds_$name $x [expr {$bottom - $y1}]
-    set height [expr {$y2 - $y1}]
-    set gate [expr {$bottom + ($g1 + $g2) / 2 - $y1}]
+    lassign [single cds_$name $name $x $bottom] offset height gate xg
     lassign [nets $name] drain net source
-
-    set xg [expr {$x + $offset + 0.6}]
-    rect m1 $x [expr {$gate - 0.115}] [expr {$xg + 0.18}] [expr {$gate + 0.115}]
-    via 1 $xg $gate
     lane $net $xg $gate
 
     set terminals [list -1 $drain 0.45 1 $source 1.15]

@@ -114,6 +114,36 @@ proc nets {name} {
     return [list $drain $gate $source]
 }
 
+# MOS model of an instance
+proc model {name} {
+    set line [regexp -inline -line -nocase "^$name\\s.*" $::schematic]
+    return [regexp -inline -nocase {sky130_fd_pr__[np]fet_01v8\w*} $line]
+}
+
+# Single-finger switch placed with the lower edge of its diffusion at bottom,
+# its gate contact strapped in m1 to a via beside the drain. Returns the offset
+# of its contacts from the gate, the height of its diffusion, the level of its
+# gate contact and the x of that via, from the extents in the arrays diff and
+# pad.
+proc single {cell name x bottom} {
+    lassign $::diff($name) - y1 - y2
+    lassign $::pad($name) - g1 - g2
+    place $cell $x [expr {$bottom - $y1}]
+    set offset [expr {[size $name l] / 2 + 0.145}]
+    set gate [expr {$bottom + ($g1 + $g2) / 2 - $y1}]
+    set lane [expr {$x + $offset + 0.6}]
+    rect m1 $x [expr {$gate - 0.115}] [expr {$lane + 0.18}] [expr {$gate + 0.115}]
+    via 1 $lane $gate
+    return [list $offset [expr {$y2 - $y1}] $gate $lane]
+}
+
+# Widest of the named instances
+proc tallest {names} {
+    set most 0
+    foreach name $names {set most [expr {max($most, [size $name w])}]}
+    return $most
+}
+
 # Extent of one layer in the cell being edited, in um
 proc extent {layer} {
     box values -100um -100um 100um 100um

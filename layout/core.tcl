@@ -265,7 +265,7 @@ set otatop $ytop
 schematic integrator
 set switches {{xrn xrp} {xdrn xdrp} {xsn xsp} {xpn xpp} {xivn xivp}}
 foreach name [concat {*}$switches] {
-    set model [regexp -inline -nocase {sky130_fd_pr__[np]fet_01v8\w*} [regexp -inline -line -nocase "^$name\\s.*" $::schematic]]
+    set model [model $name]
     device int_$name $model [list w [size $name w] l [size $name l] nf 1 topc 0 botc 1]
     set diff($name) [extent [expr {[string match *pfet* $model] ? "pdiff" : "ndiff"}]]
     set pad($name) [extent pc]
@@ -273,12 +273,6 @@ foreach name [concat {*}$switches] {
 
 set c1 [size xc1 w]
 device int_c1 sky130_fd_pr__cap_mim_m3_1 [list w $c1 l $c1]
-
-proc tallest {names} {
-    set most 0
-    foreach name $names {set most [expr {max($most, [size $name w])}]}
-    return $most
-}
 
 set ntop  [tallest [lmap pair $switches {lindex $pair 0}]]
 set pbase [expr {$ntop + 2.4}]
@@ -294,17 +288,8 @@ load integrator
 # ------------------------------------------------------------------------------
 
 proc transistor {name x bottom top} {
-    lassign $::diff($name) - y1 - y2
-    lassign $::pad($name) - g1 - g2
-    set l [size $name l]
-    set offset [expr {$l / 2 + 0.145}]
-    place int_$name $x [expr {$bottom - $y1}]
-    set height [expr {$y2 - $y1}]
-    set gate [expr {$bottom + ($g1 + $g2) / 2 - $y1}]
+    lassign [single int_$name $name $x $bottom] offset height gate lane
     lassign [nets $name] drain net source
-    set lane [expr {$x + $offset + 0.6}]
-    rect m1 $x [expr {$gate - 0.115}] [expr {$lane + 0.18}] [expr {$gate + 0.115}]
-    via 1 $lane $gate
     rect m2 [expr {$lane - 0.14}] [expr {$gate - 0.18}] [expr {$lane + 0.14}] [expr {[bus $net] + 0.19}]
     via 2 $lane [bus $net]
     foreach side {-1 1} terminal [list $drain $source] rise {0.45 1.15} {
