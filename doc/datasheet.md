@@ -126,6 +126,8 @@ The table gives every row of the specification and of the project at every corne
 
 The buffer's low window edge misses its own row at ss_0C. Three recorded attempts showed it out of reach with five transistors at 1.62 V and 0 C at a current that the channel's INL allows, so the row carries out_of_reach and stays listed in signoff/pending. The channel's INL at ss_0C_lowcap, where v3 swings widest, is the row that the window serves.
 
+Against the previous record (commit 06e5034, with the sampler, the buffer and the bias tree from their schematics), three margins moved once every block was extracted. The reset loop keeps 58.3 degrees at ff, 1.98 V, 0 C against 59.3, and the servo 60.3 degrees at ff_70C against 61.0. The drawn sampler takes 1.1 degrees of that from the reset loop (59.4 degrees there with the sampler alone from its schematic, stability bench), through about 46 fF from v1 to ground under C2's bottom plate. The offset's bounds at 70 C widened from -77.9 to -86.0 pA, because the 30-draw sigma rose from about 18.5 to 23.9 pA. Most of that rise is the scatter of a 30-draw estimate, since 100 draws at 27 C give 20.8 pA with only the core extracted and 21.7 pA with every block, and the buffer's mirror ratio (92 of 100 fingers) centres the mean between 27 and 70 C (note "Offset: the drawn back end"). The noise estimate at ss, 1.62 V, 70 C fell from 2.52 to 2.39 pA, because the extracted hold node carries 236 fF against 216 fF, and the edge term is now read before rst steps v1 (note "Noise: the edge term with the drawn sampler").
+
 ## 7. Model
 
 The Python model (raktia/model.py) computes each frame from the charge on inn between the two samples, the sampler's transfer and the buffer's DC curve, with the finite gain of the OTA from its DC transfer, the step after rst and the lag of the integration loop, the lag through the clamp TG and the 10 kOhm reference, the late second sample (note "Model: the second sample lands late on C_H"), the injection of the clamp and sample TGs, kT/C, the OTA's noise and the read's error in hold drawn from a fixed seed, and clipping at the OTA's and the buffer's ranges. Every parameter comes from block runs at the same corner, and the model bench compares its conversion gain with a short transistor channel at -6, 0 and +6 nA. The table gives the model bench of signoff run signoff/raktia.toml in .ci/run on a clean clone of commit a66f4d0 (8 cores, empty HOME) (model figures against the transistors, extracted blocks).
