@@ -8,8 +8,8 @@
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* The bodies sit on tail, in an isolated p-well once drawn. Their gate area is
-* then bootstrapped and the pair sees no body effect over the input range.
+* The bodies sit on tail, in an isolated p-well of their own. Their gate area
+* is then bootstrapped and the pair sees no body effect over the input range.
 xpair_in  mirror in     tail tail sky130_fd_pr__nfet_01v8_lvt w=22   l=3.8 ad=6.38  as=6.38  pd=44.58   ps=44.58    $ W*L = 84 um2: half the gate charge that settles onto C_H after the sample edge, 0.8 mV offset sigma
 xpair_fb  out    out    tail tail sky130_fd_pr__nfet_01v8_lvt w=22   l=3.8 ad=6.38  as=6.38  pd=44.58   ps=44.58    $ matches xpair_in
 

@@ -58,8 +58,7 @@ load cds_sampler
 # Switches and inverters
 # ------------------------------------------------------------------------------
 # Source and drain lanes sit 0.45 um either side of the gate, outside the
-# contacts, so the v2 and out lanes of the sample TG are not at minimum spacing. A dummy's
-# two contacts are joined in m1 and take one lane.
+# contacts. A dummy's two contacts are joined in m1 and take one lane.
 
 proc lane {net x from} {
     set y [bus $net]
@@ -108,7 +107,8 @@ proc transistor {name x bottom top} {
 
 # Left contact of each out dummy, where the sample TG's out side joins
 set xsample [expr {1.0 + [lsearch -index 0 $columns xsn] * $cpitch}]
-set xdummy  [expr {$xsample + $cpitch + 1.5}]
+set apart   1.5
+set xdummy  [expr {$xsample + $cpitch + $apart}]
 set join [dict create xsn [expr {$xdummy - [size xdsn_out l] / 2 - 0.145}] \
                       xsp [expr {$xdummy + $poffset - [size xdsp_out l] / 2 - 0.145}]]
 
@@ -117,7 +117,7 @@ set join [dict create xsn [expr {$xdummy - [size xdsn_out l] / 2 - 0.145}] \
 # extra 0.065 fF from sample_b to out put 0.7 mV of injection on out.
 set x [expr {1.0 - $cpitch}]
 foreach pair $columns {
-    set x [expr {$x + $cpitch + ([lindex $pair 0] eq "xdsn_out" ? 1.5 : 0.0)}]
+    set x [expr {$x + $cpitch + ([lindex $pair 0] eq "xdsn_out" ? $apart : 0.0)}]
     transistor [lindex $pair 0] $x 0 $ntop
     transistor [lindex $pair 1] [expr {$x + $poffset}] $pbase $ptop
 }

@@ -83,7 +83,6 @@ alter vin_gm dc = $&input_level
 dc vgm -1m 1m 1m
 let tail_gm = (i(vpin)[0] - i(vpin)[2]) / 2m
 print tail_gm
-setplot op1
 
 * integration: the OTA's noise referred to vinj
 noise v(v1) vinj dec 100 1 1g

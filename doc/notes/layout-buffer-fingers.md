@@ -4,7 +4,7 @@
 
 **Cause.** Equal fingers make the mirror ratio a count of fingers, so xload_out became 94 fingers (940 µm) against the diode's 100. The offset moves further because the kit's models are binned by finger width. Block runs of the schematic at tt with one device split into its drawn fingers gave -0.70 mV for the pair alone and -0.85 mV for the mirror alone, against -0.90 mV unsplit. The split pair also lowers the slope by about 0.0012.
 
-**Fix.** The schematic now gives xload_out as 940 µm. No size was retuned for the extraction. The table gives the buffer bench (`signoff sim signoff/raktia.toml buffer`, no mismatch) on the schematic and on the extraction.
+**Fix.** The schematic now gives xload_out as 940 µm. No size was retuned for the extraction. The table gives the buffer bench (`signoff sim signoff/raktia.toml buffer`, no mismatch, commit 650c477) on the schematic and on the extraction.
 
 | Corner | View | low_v (V) | high_v (V) | gain | offset_mv |
 |---|---|---|---|---|---|
@@ -20,4 +20,4 @@
 
 Note that the ratio was set for the channel's offset at tt (note "Offset: the buffer's fixed part"), so the channel's offset at tt will move by about 8 pA (0.36 mV at 47 MOhm) once the drawn buffer is simulated.
 
-**Since then.** The output device went to 92 fingers (920 um), which recentres the channel's offset between 27 and 70 C with every block extracted (note "Offset: the drawn back end"). The buffer bench then reads an offset of -1.46 mV at tt on the extraction.
+**Since then.** The output device went to 92 fingers (920 um), which recentres the channel's offset between 27 and 70 C with every block extracted (note "Offset: the drawn back end"). The buffer bench then reads an offset of -1.46 mV at tt on the extraction of commit d69366b.
