@@ -19,6 +19,8 @@ vclk    clks   0      pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk    clks   clk    1k
 vrstn   rsts   0      pwl(0 0 2u 0 2.005u {vdd})
 rrstn   rsts   rst_n  1k
+vrange0 range0 0      0
+vrange1 range1 0      0
 
 * Step guide. The kit's logic cells carry no junction areas, so ngspice can
 * cross a clock edge in one long step and let a flip-flop race through. This
@@ -44,7 +46,7 @@ ifar    el     iin    pwl(0 0
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-xdut iin vref vpre vclamp ibias clk rst_n out valid vdd 0 channel
+xdut iin vref vpre vclamp ibias clk rst_n range0 range1 out valid over vdd 0 channel
 cadc out 0 2p
 
 * ------------------------------------------------------------------------------

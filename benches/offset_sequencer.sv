@@ -16,10 +16,14 @@
 module offset_sequencer (
   input  logic clk,
   input  logic rst_n,
+  input  logic range0,
+  input  logic range1,
+  input  logic trip,
   output logic rst_b,
   output logic clamp,
   output logic sample,
-  output logic valid
+  output logic valid,
+  output logic over
 );
 
   logic rst;
@@ -30,10 +34,13 @@ module offset_sequencer (
   phase_sequencer sequencer (
     .clk    (clk),
     .rst_n  (rst_n & ~start),
+    .range  ({range1, range0}),
+    .trip   (trip),
     .rst    (rst),
     .clamp  (clamp),
     .sample (sample),
-    .valid  (valid)
+    .valid  (valid),
+    .over   (over)
   );
 
   assign rst_b = ~rst;

@@ -4,7 +4,7 @@
 .include cells/front.spice
 .include build/logic/phase_sequencer.spice
 
-.subckt channel iin vref vpre vclamp ibias clk rst_n out valid vdd vss
+.subckt channel iin vref vpre vclamp ibias clk rst_n range0 range1 out valid over vdd vss
 xfront iin vref vpre vclamp ibias rst_n rst clamp sample out vdd vss front
-xseq   clk rst_n rst clamp sample valid vdd vss phase_sequencer
+xseq   clk rst_n range0 range1 vss rst clamp sample valid over vdd vss phase_sequencer
 .ends channel

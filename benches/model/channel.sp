@@ -19,6 +19,9 @@ vclk    clks   0      pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk    clks   clk    1k
 vrstn   rsts   0      pwl(0 0 2u 0 2.005u {vdd})
 rrstn   rsts   rst_n  1k
+vrange0 range0 0      0
+vrange1 range1 0      0
+vtrip   trip   0      0
 
 * Bench electrode. Frame f's current starts in cycle 15 of frame f-1.
 vsol    sol    0      0.64
@@ -35,14 +38,15 @@ cadc out 0 2p
 * The sequencer runs as its RTL in Icarus, as in the offset bench. raktia.blocks
 * copies the .vvp into the run folder, and raktia.model checks the log and the
 * edges of v(sample).
-aclkin  [clk rst_n] [dclk drst_n] tologic
+aclkin  [clk rst_n range0 range1 trip] [dclk drst_n drange0 drange1 dtrip] tologic
 .model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
-aseq    [dclk drst_n] [~drst dclamp dsample dvalid] sequencer
+aseq    [dclk drst_n drange0 drange1 dtrip] [~drst dclamp dsample dvalid dover] sequencer
 .model sequencer d_cosim simulation="ivlng" delay=0.35n
 + sim_args=["$ROOT/build/logic/offset_sequencer.vvp"]
-aphase  [drst dclamp dsample dvalid] [rst clamp sample valid] tophase
+aphase  [drst dclamp dsample dvalid dover] [rst clamp sample valid over] tophase
 .model tophase dac_bridge out_low=0 out_high={vdd} t_rise=0.25n t_fall=0.25n
 cvalid  valid 0 5f
+cover   over  0 5f
 
 * ------------------------------------------------------------------------------
 * Control

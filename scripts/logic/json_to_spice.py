@@ -14,6 +14,7 @@ POWER_PINS  = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 SUPPLIES    = ["vdd", "vss"]
 FLOP        = re.compile(r"^sky130_fd_sc_hd__df[a-z]*_\d+$")
 BUFFER      = re.compile(r"^sky130_fd_sc_hd__buf_\d+$")
+TIE         = re.compile(r"^sky130_fd_sc_hd__conb_\d+$")
 BANNED      = re.compile(r"fill|tap|decap|diode")
 
 
@@ -37,10 +38,15 @@ def kit_port_orders(path):
     return orders
 
 
-def spice_name(name):
+def spice_name(name, joiner="_"):
     name = name.strip().lstrip("\\")
-    name = re.sub(r"\[(\d+)\]", r"_\1", name)
+    name = re.sub(r"\[(\d+)\]", joiner + r"\1", name)
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+# A port bit keeps its index without a separator (range[1] is range1)
+def port_name(name):
+    return spice_name(name, joiner="")
 
 
 # Net names
@@ -49,7 +55,7 @@ def name_nets(module):
     for port, info in module["ports"].items():
         if len(info["bits"]) != 1:
             fail(f"port {port} is a bus, run splitnets -ports first")
-        names[info["bits"][0]] = spice_name(port)
+        names[info["bits"][0]] = port_name(port)
 
     ranked = sorted(module["netnames"].items(), key=lambda item: item[1]["hide_name"])
     for net, info in ranked:
@@ -133,6 +139,9 @@ def main():
                 nodes.append(POWER_PINS[pin])
                 continue
             bits = cell["connections"].get(pin)
+            if bits is None and TIE.match(kind):
+                nodes.append(f"{spice_name(cell_name)}_{pin.lower()}_open")
+                continue
             if bits is None:
                 fail(f"pin {pin} of {cell_name} ({kind}) is not connected")
             if len(bits) != 1 or isinstance(bits[0], str):
@@ -143,7 +152,7 @@ def main():
             fail(f"{cell_name} ({kind}) has pins unknown to the kit: {sorted(extra)}")
         lines.append(f"X{spice_name(cell_name)} {' '.join(nodes)} {kind}")
 
-    ports = [spice_name(port) for port in module["ports"]] + SUPPLIES
+    ports = [port_name(port) for port in module["ports"]] + SUPPLIES
     with open(args.output, "w") as out:
         out.write(f".include {kit}\n\n")
         out.write(f".subckt {args.top} {' '.join(ports)}\n")
