@@ -2,6 +2,8 @@
 # frames.py    frame and read timing of the transient benches
 # ------------------------------------------------------------------------------
 
+from typing import NamedTuple
+
 CYCLE         = 1e-6
 FRAME_CYCLES  = 16
 READ_CYCLE    = 5
@@ -52,3 +54,30 @@ class Timing:
 CHANNEL = Timing(1.5e-6)
 OFFSET  = Timing(1.5e-6)
 STARTUP = Timing(11.5e-6)
+
+
+# ------------------------------------------------------------------------------
+# Gain ranges
+# ------------------------------------------------------------------------------
+# Cycles as above: rst is low from rst_cycle, clamp falls (first sample) at the
+# start of clamp_cycle and sample falls (second sample) at the start of
+# hold_cycle. Code 3 decodes as code 0.
+class Range(NamedTuple):
+    frame_cycles: int
+    rst_cycle:    int
+    clamp_cycle:  int
+    hold_cycle:   int
+    full_scale:   float
+    gain:         float
+
+    @property
+    def window(self):
+        return (self.hold_cycle - self.clamp_cycle) * CYCLE
+
+
+RANGES = {
+    0: Range(16, 5,  7,  15, 6e-9, 50e6),
+    1: Range(32, 13, 15, 31, 3e-9, 100e6),
+    2: Range(16, 9,  11, 15, 9e-9, 25e6),
+}
+RANGES[3] = RANGES[0]
