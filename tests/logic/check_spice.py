@@ -26,23 +26,30 @@ COSIM_VVP     = ROOT / "build/logic/offset_sequencer.vvp"
 COSIM_RUN_DIR = ROOT / "build/logic/check_cosim"
 
 VDD       = 1.8
-T_STOP    = 40e-6
+T_STOP    = 74e-6
 T_RELEASE = 2e-6
 T_FIRST   = 0.5e-6
 T_CLOCK   = 1e-6
 TOLERANCE = 50e-9
 TIMEOUT   = 600
 
-SIGNALS = ["rst", "clamp", "sample", "valid"]
+SIGNALS = ["rst", "clamp", "sample", "valid", "over"]
 
-# Levels per frame cycle
-# cycle        0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15
-TABLE = {
-    "rst":    [1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0],
-    "clamp":  [0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0],
-    "sample": [0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0],
-    "valid":  [1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0],
+# Range codes and trip, as the decks drive them
+RANGE_CODES = [(0.0, 2), (10.75e-6, 1), (30.75e-6, 0), (60.75e-6, 3)]
+TRIP_HIGH   = [(12.75e-6, 18.75e-6), (55.75e-6, 59.75e-6), (63.75e-6, 67.75e-6)]
+
+# Frame table per range, code 3 running as 0: length, then the first and last
+# cycle of each phase
+#      length  rst      clamp     sample    valid
+FRAMES = {
+    0: (16, (0, 4),  (5, 6),   (6, 14),  (0, 4)),
+    1: (32, (0, 12), (13, 14), (14, 30), (0, 4)),
+    2: (16, (0, 8),  (9, 10),  (10, 14), (0, 4)),
 }
+SHAPES = {0: 0, 1: 1, 2: 2, 3: 0}
+
+RESET_LEVELS = {"rst": 1, "clamp": 0, "sample": 0, "valid": 0, "over": 0}
 
 
 def fail(message):
@@ -51,36 +58,64 @@ def fail(message):
 
 
 # Reference model
-def levels(edges):
-    cycle = edges % 16
-    frame = edges // 16
-    out = {name: TABLE[name][cycle] for name in SIGNALS}
-    if frame == 0:
-        out["valid"] = 0
+def code_at(t):
+    return [code for start, code in RANGE_CODES if start <= t][-1]
+
+
+def trip_at(t):
+    return int(any(start <= t < end for start, end in TRIP_HIGH))
+
+
+def levels(shape, cycle, converted, over):
+    _, *windows = FRAMES[shape]
+    out = {name: int(first <= cycle <= last)
+           for name, (first, last) in zip(SIGNALS[:4], windows)}
+    out["valid"] &= converted
+    out["over"] = over
     return out
+
+
+def states():
+    """Levels from the release and from every clock edge after it.
+
+    The time from the release to the first edge is cycle 0 of frame 0, and the
+    range is taken at that edge and at every frame's start.
+    """
+    found = [(0.0, dict(RESET_LEVELS))]
+    shape = None
+    cycle = 0
+    converted = over = 0
+    clock = T_FIRST
+    while clock < T_STOP:
+        if clock > T_RELEASE:
+            taken = SHAPES[code_at(clock)]
+            if shape is None:
+                shape, cycle = taken, 1
+            elif cycle == FRAMES[shape][0] - 1:
+                over = trip_at(clock)
+                converted = int(taken == shape)
+                shape, cycle = taken, 0
+            else:
+                cycle += 1
+            found.append((clock, levels(shape, cycle, converted, over)))
+        clock += T_CLOCK
+    return found
 
 
 def expected_edges():
     edges = {name: [] for name in SIGNALS}
-    count = 0
-    previous = levels(0)
-    clock = T_FIRST
-    while clock < T_STOP - 0.2e-6:
-        if clock > T_RELEASE:
-            count += 1
-            current = levels(count)
-            for name in SIGNALS:
-                if current[name] != previous[name]:
-                    edges[name].append((clock, "rise" if current[name] else "fall"))
-            previous = current
-        clock += T_CLOCK
+    timeline = states()
+    for (_, previous), (clock, current) in zip(timeline, timeline[1:]):
+        if clock >= T_STOP - 0.2e-6:
+            break
+        for name in SIGNALS:
+            if current[name] != previous[name]:
+                edges[name].append((clock, "rise" if current[name] else "fall"))
     return edges
 
 
 def expected_level(t):
-    count = sum(1 for n in range(int(T_STOP / T_CLOCK) + 1)
-                if T_RELEASE < T_FIRST + n * T_CLOCK <= t)
-    return levels(count)
+    return [current for clock, current in states() if clock <= t][-1]
 
 
 # Waveform helpers
@@ -217,7 +252,8 @@ def main():
                       f"({(got[0] - ref[0]) * 1e9:+.1f} ns)")
 
     # Levels at mid-cycle, reset included
-    probes = [0.0, 1.0e-6] + [T_FIRST + (n + 0.5) * T_CLOCK for n in range(1, 39)]
+    cycles = int((T_STOP - T_FIRST) / T_CLOCK)
+    probes = [0.0, 1.0e-6] + [T_FIRST + (n + 0.5) * T_CLOCK for n in range(1, cycles)]
     for t in probes:
         want = expected_level(t)
         for name in SIGNALS:

@@ -18,14 +18,26 @@ vrst     rstn_src  0   pwl(0 0 2u 0 2.005u 1.8)
 rclk     clk_src   clk     1k
 rrst     rstn_src  rst_n   1k
 
+* Range and detector latch
+* Codes 2, 1, 0 and 3 from the release, each change 0.25 us before an edge.
+* trip spans the starts of frames 1 and 3 and lies inside frame 2.
+vrange0  range0    0   pwl(0 0 10.75u 0 10.755u 1.8 30.75u 1.8 30.755u 0
++                          60.75u 0 60.755u 1.8)
+vrange1  range1    0   pwl(0 1.8 10.75u 1.8 10.755u 0 60.75u 0 60.755u 1.8)
+vtrip    trip      0   pwl(0 0 12.75u 0 12.755u 1.8 18.75u 1.8 18.755u 0
++                          55.75u 0 55.755u 1.8 59.75u 1.8 59.755u 0
++                          63.75u 0 63.755u 1.8 67.75u 1.8 67.755u 0)
+
 * Device under test
-xdut     clk rst_n rst clamp sample valid vdd vss phase_sequencer
+xdut     clk rst_n range0 range1 trip rst clamp sample valid over vdd vss
++        phase_sequencer
 
 * Output loads
 crst     rst       0   5f
 cclamp   clamp     0   5f
 csample  sample    0   5f
 cvalid   valid     0   5f
+cover    over      0   5f
 
 * Step guide
 * The kit cells carry no junction areas, so latch nodes hold about 1 fF and
@@ -39,14 +51,14 @@ vguide   guide     0   pwl(0 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 
 +                          4n 0 4.25n 1 4.5n 0 4.75n 1 5n 0 500n 0)
 +                          r=0 td=0.5u
 
-.save v(rst) v(clamp) v(sample) v(valid)
+.save v(rst) v(clamp) v(sample) v(valid) v(over)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 40u
-wrdata @DATA@ v(rst) v(clamp) v(sample) v(valid)
+tran 10n 74u
+wrdata @DATA@ v(rst) v(clamp) v(sample) v(valid) v(over)
 quit
 .endc
 

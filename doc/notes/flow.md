@@ -2,7 +2,7 @@
 
 ## 1. Design and set-up
 
-The phase sequencer (rtl/phase_sequencer.sv) is taken from its RTL to a routed and filled layout by OpenROAD-flow-scripts on the sky130hd platform. The flow synthesises the SystemVerilog itself through its slang front end. The routed block holds 36 cells of sky130_fd_sc_hd, 9 of them flip-flops, on 499 um2 (21% of the core). The set-up is flow/config.mk with the constraints in flow/constraint.sdc, and it is listed in the table below.
+The phase sequencer (rtl/phase_sequencer.sv) is taken from its RTL to a routed and filled layout by OpenROAD-flow-scripts on the sky130hd platform. The flow synthesises the SystemVerilog itself through its slang front end. The routed block holds 112 cells of sky130_fd_sc_hd besides its 30 tap cells and the fill, 14 of them flip-flops, on 1122 um2 with the tap cells (46% of the core). The set-up is flow/config.mk with the constraints in flow/constraint.sdc, and it is listed in the table below.
 
 | Setting | Value | Reason |
 |---|---|---|
@@ -16,15 +16,15 @@ The phase sequencer (rtl/phase_sequencer.sv) is taken from its RTL to a routed a
 | CORE_AREA | 5.06 5.44 54.74 54.4 um | at least two met4 and two met5 straps of the stock grid, which are 27 um apart |
 | NUM_CORES | 2 | the machine is shared |
 | Clock | 1000 ns on clk, 0.1 ns uncertainty | 1 MHz |
-| rst_n | input delay 0 to 200 ns, driven by buf_2 | released on the same clock within a fifth of the period |
-| rst, clamp, sample, valid | output delay 0 to 950 ns, 20 fF load | every phase edge within 50 ns of the edge at clk |
+| rst_n, range[1:0], trip | input delay 0 to 200 ns, driven by buf_2 | rst_n and range driven on the same clock within a fifth of the period, trip steady through the last cycle of a frame |
+| rst, clamp, sample, valid, over | output delay 0 to 950 ns, 20 fF load | every phase edge within 50 ns of the edge at clk |
 | Derate | 0.95 early, 1.05 late | cell and net delays |
 
-The output budget is the 50 ns to which tests/logic/check_spice.py holds each phase edge, and the load is a few switch gates with their route. The switches hold nothing, so the minimum delays are 0. Port delays count from the clock at the clk port, with the tree propagated from there, so the flow's own timing repair after clock tree synthesis is kept. The netlist holds no tie cell, so conb_1 needs no placement padding. No seed is set, and two runs in different work folders gave equal databases from synthesis to the end.
+The output budget is the 50 ns to which tests/logic/check_spice.py holds each phase edge, and the load is a few switch gates with their route. The switches hold nothing, so the minimum delays are 0. Port delays count from the clock at the clk port, with the tree propagated from there, so the flow's own timing repair after clock tree synthesis is kept. trip is set by the detector's latch only while clamp or sample is high and cleared while rst is high, so it does not move in the last cycle of a frame, when over takes it, and the input delays of rst_n bound it. The netlist holds one tie cell (conb_1, the constant input of the flip-flop started), which the flow placed and routed with its default settings. No seed is set, and two runs in different work folders gave equal databases from synthesis to the end.
 
 ## 2. Corners and derate
 
-The slow and fast corners are the kit's Liberty views nearest the ends of the 1.8 V supply (1.62 and 1.98 V), each at the temperature extreme that binds. At 1.60 V the cold view is the slower one, because of temperature inversion, and it set the worst setup slack (47.388 ns against 47.700 ns at ss_100C_1v60). At 1.95 V the one path that needs hold repair is the removal check of rst_n. It is tighter at 100 C, where the clock tree and the removal time are longer. A layout repaired at ff_n40C_1v95 left 0.106 ns there at ff_100C_1v95, so the hot view is the fast corner. On the layout repaired at ff_100C_1v95, the cold view gives 0.175 ns of hold slack, above the 0.1 ns margin.
+The slow and fast corners are the kit's Liberty views nearest the ends of the 1.8 V supply (1.62 and 1.98 V), each at the temperature extreme that binds. At 1.60 V the cold view is the slower one, because of temperature inversion, and it set the worst setup slack (47.388 ns against 47.700 ns at ss_100C_1v60). At 1.95 V the one path that needs hold repair is the removal check of rst_n. It is tighter at 100 C, where the clock tree and the removal time are longer. A layout repaired at ff_n40C_1v95 left 0.106 ns there at ff_100C_1v95, so the hot view is the fast corner. On the layout repaired at ff_100C_1v95, the cold view gives 0.175 ns of hold slack, above the 0.1 ns margin. These comparisons were made on the sequencer before the gain ranges and have not been repeated on it, where the flow also repairs hold on trip.
 
 The 5% derate is set in the SDC, which the flow reads at every step, and it is set again when the slacks are measured, so the figures keep it whatever the SDC holds.
 
@@ -42,15 +42,15 @@ The script fails and prints no figure when the flow fails, a report is missing, 
 
 ## 4. Results
 
-The table below gives the figures of `signoff sim signoff/raktia.toml flow` on the working tree, with all three rows met. The run took 59 s of wall time and 69 s of CPU time (58 s user, 11 s system).
+The table below gives the figures of `signoff sim signoff/raktia.toml flow` on the sequencer with gain ranges and the overrange flip-flop, with all three rows met. `make flow` gave the same figures. The run took 84 s of wall time and 103 s of CPU time (89 s user, 14 s system).
 
 | Figure | slow (ss_n40C_1v60) | fast (ff_100C_1v95) | Printed | Row |
 |---|---|---|---|---|
-| setup_slack_ns | 47.388 | 49.171 | 47.3882 | at least 0 |
-| hold_slack_ns | 0.793 | 0.191 | 0.1906 | at least 0 |
+| setup_slack_ns | 47.358 | 49.160 | 47.3576 | at least 0 |
+| hold_slack_ns | 0.678 | 0.125 | 0.1249 | at least 0 |
 | violations | | | 0 | at most 0 |
 
-The worst setup path runs from the flip-flop of rst to its port. The worst hold path is the count[0] flip-flop onto itself at the fast corner. `make flow` also draws doc/figures/sequencer_layout.png from the flow's 6_final.gds with scripts/plots/layout_png.py (KLayout in $PYTHON_EXE).
+The worst setup path runs from the flip-flop of rst to its port. The worst hold path runs from range[1] to the flip-flop timing[1] at the fast corner. The flow buffers every port but clk (clkdlybuf4s15_1) and adds three hold buffers (dlygate4sd3_1), two on rst_n and one on trip. `make flow` also draws doc/figures/sequencer_layout.png from the flow's 6_final.gds with scripts/plots/layout_png.py (KLayout in $PYTHON_EXE).
 
 ## 5. Checks not run
 
