@@ -21,7 +21,6 @@ vrstn   rsts   0      pwl(0 0 2u 0 2.005u {vdd})
 rrstn   rsts   rst_n  1k
 vrange0 range0 0      0
 vrange1 range1 0      0
-vtrip   trip   0      0
 
 * Bench electrode. Frame 0 is at 0 nA and frame 1 at +6 nA.
 vsol    sol    0      0.64
@@ -32,7 +31,7 @@ ifar    el     iin    pwl(0 0 17u 0 17.005u 6n)
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-xdut iin vref vpre vclamp ibias rst_n rst clamp sample out vdd 0 front
+xdut iin vref vpre vclamp ibias rst_n rst clamp sample trip out vdd 0 front
 cadc out 0 2p
 
 * The phase sequencer runs as its RTL in Icarus (d_cosim, through the bench's

@@ -6,7 +6,7 @@
 * kept apart here.
 .include cells/core.spice
 
-.subckt front iin vref vpre vclamp ibias rst_n rst clamp sample out vdd vss
+.subckt front iin vref vpre vclamp ibias rst_n rst clamp sample trip out vdd vss
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -15,6 +15,7 @@ xbias ibias rst_n vbn vdd vss bias_tree
 xcore iin vref v1 rst vpre vbn vdd vss core
 xcds  v1 v3 vclamp clamp sample vdd vss cds_sampler
 xbuf  v3 out vbn vdd vss buffer
+xover v1 vpre rst clamp sample vbn trip vdd vss overrange
 
 * ------------------------------------------------------------------------------
 * Wire load estimates between blocks

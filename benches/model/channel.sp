@@ -21,7 +21,6 @@ vrstn   rsts   0      pwl(0 0 2u 0 2.005u {vdd})
 rrstn   rsts   rst_n  1k
 vrange0 range0 0      0
 vrange1 range1 0      0
-vtrip   trip   0      0
 
 * Bench electrode. Frame f's current starts in cycle 15 of frame f-1.
 vsol    sol    0      0.64
@@ -32,7 +31,7 @@ ifar    el     iin    pwl(0 -6n 17u -6n 17.005u 0 33u 0 33.005u 6n)
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-xdut iin vref vpre vclamp ibias rst_n rst clamp sample out vdd 0 front
+xdut iin vref vpre vclamp ibias rst_n rst clamp sample trip out vdd 0 front
 cadc out 0 2p
 
 * The sequencer runs as its RTL in Icarus, as in the offset bench. raktia.blocks
