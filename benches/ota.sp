@@ -1,6 +1,6 @@
 raktia ota: DC gain, output window and bias points through a closed DC loop
 * ------------------------------------------------------------------------------
-* ota.sp    OTA DC gain, window and operating points
+* ota.sp    OTA DC gain, window, fold onset and operating points
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
@@ -38,6 +38,11 @@ cout  out 0 1f
 vshift  out  fb   dc 0.21 pwl(0 -0.29 0.1m -0.29 50.1m 0.71 50.2m 0.71 100.2m -0.29)
 rloop   fb   inn  1g
 cloop   inn  0    1
+
+* C1 alone, for the fold onset. It stands last in the deck so that the OTA's
+* mismatch draws come out as before.
+vmim    mim  0    dc 0 ac 0
+xmim    mim  0    sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
 * ------------------------------------------------------------------------------
 * Control
@@ -86,11 +91,15 @@ end
 alter vshift dc = 0.21
 alter cout = 1
 alter vcin ac = 1
+alter vmim ac = 1
 ac lin 1 1meg 1meg
 let c_in = -imag(i(vcin)) / (2 * 3.141592653589793 * 1e6)
 let c_in_ff = 1e15 * c_in
+let c_mim = -imag(i(vmim)) / (2 * 3.141592653589793 * 1e6)
 echo "c_in_ff = $&c_in_ff"
+write ota_cin.raw c_in c_mim
 alter vcin ac = 0
+alter vmim ac = 0
 alter cout = 1f
 
 * slow sweep up and down over v1's range, for the window and hysteresis; a

@@ -220,6 +220,8 @@ def ota_records(folder, gains, hysteresis=0.0, window=(0.40, 1.30), levels=(0.42
     v_inn = np.concatenate((inn[:1], inn, down[-1:], down[::-1]))
     time = np.arange(ramp.size) * 1e-4
     write_raw(folder / "ota_sweep.raw", {"time": time, "v(out)": v_out, "v(inn)": v_inn})
+    write_raw(folder / "ota_cin.raw", {"frequency": np.array([1e6 + 0j]), "c_in": np.array([170e-15 + 0j]),
+                                       "c_mim": np.array([139e-15 + 0j])}, plot="AC Analysis")
 
 
 def ota_expected_gain(gain):

@@ -114,3 +114,50 @@ def test_points_behind_a_backward_step_are_dropped():
     shift = np.array([0.0, 1.0, 2.0, 1.5, 1.8, 2.5, 2.4, 3.0])
     assert list(ota.ahead(shift)) == [True, True, True, False, False, True, False, True]
     assert np.all(np.diff(shift[ota.ahead(shift)]) > 0)
+
+
+# ------------------------------------------------------------------------------
+# Fold onset
+# ------------------------------------------------------------------------------
+
+def folded_branch(knee, outer_gain, side):
+    """inn of a gain of 1000 that falls to outer_gain beyond knee V from vpre."""
+    v_out = np.arange(0.35, 1.35 + 1e-9, 0.005)
+    excursion = side * (v_out - ota.VPRE)
+    v_inn = 0.64 - v_out / 1000
+    beyond = np.clip(excursion - knee, 0, None)
+    v_inn -= side * beyond * (1 / outer_gain - 1 / 1000)
+    return v_out, v_inn
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_fold_onset_each_side(side):
+    c_in, c1 = 170e-15, 139e-15
+    branch = folded_branch(0.45, 20, side)
+    low, high = ota.fold(branch, c_in, c1)
+    limit = ota.FOLD_SHARE * ota.FULL_SCALE * ota.WINDOW_TIME / c1
+    factor = 1 + (c_in + ota.OTHER_C) / c1
+    expected = 0.45 + limit / (factor * (1 / 20 - 1 / 1000))
+    folded, straight = (high, low) if side == 1 else (low, high)
+    assert folded == pytest.approx(expected, abs=1e-4)
+    # the other side never reaches the limit and reads the sweep's end
+    assert straight == pytest.approx(0.5, abs=0.006)
+
+
+def test_fold_inside_the_inl_edge_reads_the_edge():
+    v_out, v_inn = folded_branch(0.40, 5, 1)
+    low, high = ota.fold((v_out, v_inn), 170e-15, 139e-15)
+    assert high == pytest.approx(ota.INL_EDGE, abs=0.006)
+
+
+def test_healthy_record_prints_fold(records, tmp_path, capsys):
+    status, result = run(records, tmp_path, capsys, (3000, 3000, 3000), window=(0.30, 1.40))
+    assert status == 0
+    assert result["fold_low_mv"] == pytest.approx(500, abs=6)
+    assert result["fold_high_mv"] == pytest.approx(500, abs=6)
+
+
+def test_latched_reads_no_fold(records, tmp_path, capsys):
+    status, result = run(records, tmp_path, capsys, (-3000, 3000, 3000))
+    assert status == 0
+    assert result["fold_low_mv"] == result["fold_high_mv"] == 0
