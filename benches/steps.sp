@@ -40,6 +40,8 @@ xota  inn inp v1 vbn vdd 0 sg sg ota
 xint  inn v1 rst vpre vdd 0 integrator
 xcds  v1 v3 vclamp clamp sample vdd 0 cds_sampler
 xbuf  v3 out vbn vdd 0 buffer
+xover v1 vpre rst clamp sample vbn trip vdd 0 overrange
+ctrip trip 0 2f
 cadc  out 0 2p
 
 * ------------------------------------------------------------------------------
