@@ -5,6 +5,7 @@
 CORNER  ?= tt
 INPUT   ?= 5e-9
 FRAMES  ?= 4000
+RANGE   ?= 0
 CONFIG  := signoff/raktia.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
@@ -143,8 +144,8 @@ extract: layout
 # The record rides on the model bench's block runs at the corner, which also
 # compare the model with a short transistor channel.
 model: setup
-	$(PYTHON) -m raktia.model check --corner $(CORNER) --input $(INPUT) --frames $(FRAMES)
-	RAKTIA_MODEL_RECORD=$(INPUT),$(FRAMES) signoff sim $(CONFIG) model --corner $(CORNER); \
+	$(PYTHON) -m raktia.model check --corner="$(CORNER)" --input="$(INPUT)" --frames="$(FRAMES)" --range="$(RANGE)"
+	RAKTIA_MODEL_RECORD=$(INPUT),$(FRAMES),$(RANGE) signoff sim $(CONFIG) model --corner $(CORNER); \
 	  status=$$?; cat $(RUNS).model/spec/model/$(CORNER)/command.log; exit $$status
 
 # ------------------------------------------------------------------------------

@@ -33,6 +33,8 @@ SETTLED      = 0.1e-6
 RST_FALL      = frames.RST_CYCLE * frames.CYCLE
 FIRST_SAMPLE  = frames.CLAMP_CYCLE * frames.CYCLE
 SECOND_SAMPLE = frames.HOLD_CYCLE * frames.CYCLE
+DRIFT_STEP    = 0.01e-6
+LEAK_FIT      = 2e-6
 
 # Wire load estimates of cells/front.spice, hung on the nets that stand for
 # them in each deck
@@ -49,8 +51,9 @@ WIRES = {
 SHARED_DECKS = {"noise": ROOT / "benches/noise.sp"}
 
 # Clipping: the OTA's output range ends where its gain falls to 20 dB, and the
-# buffer's where its slope falls to half its value at vclamp. Inside them the
-# model follows both DC curves, so their bending shows as INL.
+# buffer's where its slope falls to half its value at vclamp. The model follows
+# both DC curves to the ends of their runs, so their bending shows as INL, and
+# a frame that leaves either range is counted as clipped.
 OTA_FLOOR_DB  = 20.0
 BUFFER_FOLLOW = 0.5
 
@@ -172,7 +175,8 @@ class Parameters:
     a_b: float
     tau: float
     v1_first: float
-    v1_drift: float
+    v1_drift: tuple
+    v1_leak: float
     cds_noise: float
     hold_noise: float
 
@@ -314,7 +318,18 @@ def core(folder, header, netlist):
     if early * late <= 0 or abs(late) >= abs(early):
         raise RunError(f"{record.path}: v1 does not settle after rst falls")
     tau = 1e-6 / np.log(early / late)
-    return tau, first, second - first
+
+    # v1 against its level at the first sample, from the fall of rst to the
+    # end of the run, and its slope over the last 2 us, where the step has
+    # settled and leakage alone moves it. Ranges with a longer window carry the
+    # drift on at that slope.
+    after = np.arange(RST_FALL - FIRST_SAMPLE, SECOND_SAMPLE - FIRST_SAMPLE + 0.5 * DRIFT_STEP, DRIFT_STEP)
+    drift = raw.sample(time, v1, FIRST_SAMPLE + after) - first
+    late = (time >= SECOND_SAMPLE - LEAK_FIT) & (time <= SECOND_SAMPLE)
+    if np.count_nonzero(late) < 3:
+        raise RunError(f"{record.path}: too few points at the end of the run")
+    leak = float(np.polyfit(time[late], v1[late], 1)[0])
+    return tau, first, (after, drift), leak
 
 
 def noise_terms(folder, header, netlist):
@@ -334,7 +349,7 @@ def measure(folder, header, netlist, vdd, temp):
     c2, c_island, c_hold, a_s, clamp_lag, hold_lag, clamp_injection, sample_injection = \
         sampler(folder, header, netlist)
     c_h = hold(folder, header, netlist)
-    tau, v1_first, v1_drift = core(folder, header, netlist)
+    tau, v1_first, v1_drift, v1_leak = core(folder, header, netlist)
     cds_noise, hold_noise = noise_terms(folder, header, netlist)
 
     return Parameters(
@@ -344,7 +359,7 @@ def measure(folder, header, netlist, vdd, temp):
         clamp_injection=clamp_injection, sample_injection=sample_injection,
         ota_out=ota_out, ota_in=ota_in, ota_range=ota_range,
         buffer_in=buffer_in, buffer_out=buffer_out, buffer_range=buffer_range, a_b=a_b,
-        tau=tau, v1_first=v1_first, v1_drift=v1_drift,
+        tau=tau, v1_first=v1_first, v1_drift=v1_drift, v1_leak=v1_leak,
         cds_noise=cds_noise, hold_noise=hold_noise,
     )
 

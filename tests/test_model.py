@@ -24,11 +24,20 @@ def ideal(**changes):
         clamp_injection=0.0, sample_injection=0.0,
         ota_out=v1, ota_in=0.64 - (v1 - 0.85) / 1e6, ota_range=(-1.0, 3.0),
         buffer_in=v1, buffer_out=v1.copy(), buffer_range=(-1.0, 3.0), a_b=1.0,
-        tau=0.3e-6, v1_first=0.85, v1_drift=0.0,
+        tau=0.3e-6, v1_first=0.85, v1_drift=(np.array([0.0, 8e-6]), np.zeros(2)), v1_leak=0.0,
         cds_noise=0.0, hold_noise=0.0,
     )
     values.update(changes)
     return blocks.Parameters(**values)
+
+
+def railed(**changes):
+    # The ideal channel with an OTA whose transfer ends at 0.35 and 1.35 V, as
+    # far as the model's OTA run reaches
+    v1 = np.linspace(0.35, 1.35, 101)
+    values = dict(ota_out=v1, ota_in=0.64 - (v1 - 0.85) / 1e3, ota_range=(0.35, 1.35))
+    values.update(changes)
+    return ideal(**values)
 
 
 # ------------------------------------------------------------------------------
@@ -47,8 +56,8 @@ def test_half_c1_doubles_the_gain():
 
 
 def test_positive_current_drives_the_output_down():
-    out, clipped = model.frame(ideal(), np.array([-6e-9, 6e-9]))
-    assert not clipped.any()
+    out, clipped, over = model.frame(ideal(), np.array([-6e-9, 6e-9]))
+    assert not clipped.any() and not over.any()
     assert out[0] > 0.9 > out[1]
 
 
@@ -85,7 +94,7 @@ def test_flat_output_fails():
 
 def test_buffer_range_clips_and_is_counted():
     p = ideal(buffer_range=(0.7, 1.1))
-    _, clipped = model.frame(p, np.array([-6e-9, 0.0, 6e-9]))
+    _, clipped, _ = model.frame(p, np.array([-6e-9, 0.0, 6e-9]))
     assert list(clipped) == [True, False, True]
     with pytest.raises(raw.MeasureError):
         model.model_gain(p)
@@ -96,6 +105,83 @@ def test_input_range_meets_the_ota_range():
     # v1 starts 2 us before the first sample and ends at the second, 10 us on
     assert high == pytest.approx(-low, rel=1e-3)
     assert high == pytest.approx(0.3 * C1 / (model.WINDOW + 2e-6 - 0.3e-6), rel=2e-2)
+
+
+def test_drift_goes_on_at_its_late_slope():
+    p = ideal(v1_drift=(np.array([0.0, 8e-6]), np.array([0.0, 1e-3])), v1_leak=100.0)
+    assert model.rest(p, 4e-6) == pytest.approx(0.85 + 0.5e-3)
+    assert model.rest(p, 16e-6) == pytest.approx(0.85 + 1e-3 + 0.8e-3)
+
+
+# ------------------------------------------------------------------------------
+# Gain ranges
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, gain", [(0, 50.0), (1, 100.0), (2, 25.0), (3, 50.0)])
+def test_range_window_sets_the_gain(code, gain):
+    assert model.model_gain(ideal(), code)[0] == pytest.approx(gain, rel=1e-3)
+
+
+def test_range_one_doubles_the_gain_with_lags():
+    # Lags add a fixed time to each window, so the ratio falls a little under 2
+    v1 = np.linspace(-1.0, 3.0, 401)
+    lag = (np.array([-0.3, 0.3]), np.array([80e-9, 70e-9]))
+    p = ideal(c_in=4 * C1, ota_in=0.64 - (v1 - 0.85) / 500, a_s=0.958, hold_lag=lag,
+              clamp_lag=68e-9, tau=0.4e-6)
+    ratio = model.model_gain(p, 1)[0] / model.model_gain(p, 0)[0]
+    assert ratio == pytest.approx(2.0, rel=0.03)
+
+
+@pytest.mark.parametrize("code, window", [(0, 8e-6), (1, 16e-6), (2, 4e-6)])
+def test_every_range_samples_first_2_us_after_rst(code, window):
+    low, high = model.input_range(ideal(ota_range=(0.55, 1.15)), code)
+    assert high == pytest.approx(-low, rel=1e-3)
+    assert high == pytest.approx(0.3 * C1 / (window + 2e-6 - 0.3e-6), rel=2e-2)
+
+
+# ------------------------------------------------------------------------------
+# Overrange
+# ------------------------------------------------------------------------------
+
+def test_over_marks_20_na_and_not_5_9_na():
+    _, _, over = model.frame(railed(), np.array([-20e-9, -5.9e-9, 5.9e-9, 20e-9]))
+    assert list(over) == [True, False, False, True]
+
+
+def test_over_follows_the_thresholds():
+    # v1 leaves vpre by I (10 us - tau) / (C1 (1 + 1/A)) at the second sample
+    low, high = model.over_edges(railed())
+    charge = C1 * (1 + 1e-3) / (10e-6 - 0.3e-6)
+    assert high == pytest.approx((0.85 - model.OVER_LOW) * charge, rel=1e-4)
+    assert low == pytest.approx(-(model.OVER_HIGH - 0.85) * charge, rel=1e-4)
+
+
+def test_ramp_stops_at_the_rails_and_the_reading_folds():
+    p = railed()
+    gain, _ = model.model_gain(p)
+    currents = np.array([6e-9, 9e-9, 12e-9, 30e-9, 600e-9])
+    out, clipped, over = model.frame(p, currents)
+    reading = (p.vclamp - out) / (gain * 1e6)
+    assert list(over) == [False, True, True, True, True]
+    assert list(clipped) == [False, True, True, True, True]
+    assert reading[0] == pytest.approx(6e-9, rel=1e-3)
+    assert np.all(np.diff(reading[1:]) < 0)
+    assert abs(reading[-1]) < 1e-12
+
+
+@pytest.mark.parametrize("code", [0, 1, 2])
+def test_sweep_marks_every_wrong_frame_and_none_in_range(code):
+    p = railed()
+    gain, offset = model.model_gain(p, code)
+    result = model.overrange(p, code, gain, offset)
+    assert result["over_in_range"] == 0
+    assert result["silent"] == 0
+    assert 0 < result["over_count"] < model.SWEEP.size
+
+
+def test_input_beyond_full_scale_runs_and_is_marked(capsys):
+    model.long_record(railed(), 20e-9, 100)
+    assert "frames marked over      100 of 100" in capsys.readouterr().out
 
 
 # ------------------------------------------------------------------------------
@@ -161,11 +247,21 @@ def test_fold_check_fails_a_factor_two():
         assert reading != pytest.approx(np.sqrt(factor * noise.folded(frequency, power)), rel=0.15)
 
 
+@pytest.mark.parametrize("code, factor", [(1, np.sqrt(0.5)), (2, 2.0)])
+def test_range_noise_against_range_zero(code, factor):
+    # The same variance a sample, referred at each range's gain and folded at
+    # its own frame rate
+    p = ideal(cds_noise=(300e-6) ** 2)
+    reference = model.band_rms(model.record(p, 0.0, 65536)[0])
+    reading = model.band_rms(model.record(p, 0.0, 65536, code)[0], model.frame_rate(code))
+    assert reading / reference == pytest.approx(factor, rel=0.05)
+
+
 def test_read_noise_reaches_the_input():
     # The CDS read's variance at out (the sample's kT/C among it) and the
     # clamp's kT/C on the island
     p = ideal(cds_noise=(300e-6) ** 2)
-    reading, _, gain = model.record(p, 0.0, 65536)
+    reading, _, _, gain = model.record(p, 0.0, 65536)
     kt = noise.BOLTZMANN * p.kelvin
     expected = np.sqrt(p.cds_noise + kt / p.c_island) / (gain * 1e6)
     expected *= np.sqrt(2 * (model.BAND[1] - model.BAND[0]) / model.FRAME_RATE)
@@ -176,24 +272,37 @@ def test_read_noise_reaches_the_input():
 # Requests of make model
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner, current, count", [
-    ("nokit", 5e-9, 4000),
-    ("tt", 5e-9, -1),
-    ("tt", 5e-9, 10),
-    ("tt", float("nan"), 4000),
+@pytest.mark.parametrize("corner, current, count, code", [
+    ("nokit", 5e-9, 4000, 0),
+    ("tt", 5e-9, -1, 0),
+    ("tt", 5e-9, 0, 0),
+    ("tt", 5e-9, "x", 0),
+    ("tt", 5e-9, 10, 0),
+    ("tt", 5e-9, 20, 1),
+    ("tt", float("nan"), 4000, 0),
+    ("tt", "abc", 4000, 0),
+    ("tt", 5e-9, 4000, "5"),
+    ("tt", 5e-9, 4000, "x"),
+    ("tt", 5e-9, 4000, ""),
+    ("tt", 5e-9, 4000, "-1"),
 ])
-def test_bad_requests_stop(corner, current, count):
-    with pytest.raises(SystemExit):
-        model.check_request(corner, current, count)
+def test_bad_requests_stop(corner, current, count, code):
+    with pytest.raises(SystemExit) as stop:
+        model.check_request(corner, current, count, code)
+    assert "\n" not in str(stop.value)
 
 
-def test_good_request_passes():
-    model.check_request("ss_0C", 5e-9, 4000)
+def test_good_requests_pass():
+    assert model.check_request("ss_0C", 5e-9, 4000) == (5e-9, 4000, 0)
+    assert model.check_request("tt", "2e-9", "4000", "1") == (2e-9, 4000, 1)
+    assert model.check_request("tt", "-6e-7", "40", "1") == (-6e-7, 40, 1)
 
 
-def test_input_beyond_range_stops():
-    with pytest.raises(raw.MeasureError):
-        model.long_record(ideal(ota_range=(0.55, 1.15)), 20e-9, 100)
+def test_check_command_takes_a_range():
+    assert model.main(["check", "--corner=tt", "--input=-2e-8", "--frames=4000", "--range=2"]) == 0
+    with pytest.raises(SystemExit) as stop:
+        model.main(["check", "--corner=tt", "--input=2e-9", "--frames=4000", "--range=5"])
+    assert "no range '5'" in str(stop.value)
 
 
 # ------------------------------------------------------------------------------

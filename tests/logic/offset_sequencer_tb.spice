@@ -5,18 +5,21 @@
 * ------------------------------------------------------------------------------
 .param vdd=1.8
 
-* Clock and reset, as in the offset bench
+* Clock, reset, range 0 and no trip, as in the offset bench
 vclk     clk_src   0   pulse(0 1.8 0.5u 5n 5n 495n 1u)
 vrst     rstn_src  0   pwl(0 0 2u 0 2.005u 1.8)
 rclk     clk_src   clk     1k
 rrst     rstn_src  rst_n   1k
+vrange0  range0    0   0
+vrange1  range1    0   0
+vtrip    trip      0   0
 
 * Device under test, with the bridges of the offset bench
-aclkin  [clk rst_n] [dclk drst_n] tologic
+aclkin  [clk rst_n range0 range1 trip] [dclk drst_n drange0 drange1 dtrip] tologic
 .model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
-aseq    [dclk drst_n] [~drst dclamp dsample dvalid] sequencer
+aseq    [dclk drst_n drange0 drange1 dtrip] [~drst dclamp dsample dvalid dover] sequencer
 .model sequencer d_cosim simulation="ivlng" delay=0.35n sim_args=["@VVP@"]
-aphase  [drst dclamp dsample dvalid] [rst clamp sample valid] tophase
+aphase  [drst dclamp dsample dvalid dover] [rst clamp sample valid over] tophase
 .model tophase dac_bridge out_low=0 out_high={vdd} t_rise=0.25n t_fall=0.25n
 
 * Output loads
@@ -24,6 +27,7 @@ crst     rst       0   5f
 cclamp   clamp     0   5f
 csample  sample    0   5f
 cvalid   valid     0   5f
+cover    over      0   5f
 
 .save v(rst) v(clamp) v(sample) v(valid)
 

@@ -50,10 +50,11 @@ The main job runs the whole channel at transistor level at one corner and prints
 make sim CORNER=tt
 ```
 
-The model runs long records on parameters taken from block runs at the corner given (default tt). It prints the mean reading, the noise in the 1 Hz to 1 kHz band referred to the input and the count of clipped frames, and before them the model's parameters and its conversion gain against a short transistor channel:
+The model runs long records on parameters taken from block runs at the corner given (default tt), in the gain range given (RANGE 0 to 3, default 0). It prints the mean reading, the noise in the 1 Hz to 1 kHz band referred to the input, the count of frames marked over and the count of clipped frames, and before them the model's parameters, its figures for ranges 0, 1 and 2 and its conversion gain in range 0 against a short transistor channel. An input beyond full scale is run and marked over:
 
 ```
 make model INPUT=5e-9 FRAMES=4000 CORNER=tt
+make model RANGE=1 INPUT=2e-9 FRAMES=4000
 ```
 
 The other targets are listed in the table below.
