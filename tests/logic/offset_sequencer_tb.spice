@@ -5,14 +5,11 @@
 * ------------------------------------------------------------------------------
 .param vdd=1.8
 
-* Clock, reset, range 0 and no trip, as in the offset bench
+* Clock and reset, as in the offset bench
 vclk     clk_src   0   pulse(0 1.8 0.5u 5n 5n 495n 1u)
 vrst     rstn_src  0   pwl(0 0 2u 0 2.005u 1.8)
 rclk     clk_src   clk     1k
 rrst     rstn_src  rst_n   1k
-vrange0  range0    0   0
-vrange1  range1    0   0
-vtrip    trip      0   0
 
 * Range and detector latch, as in tests/logic/phase_sequencer_tb.spice
 vrange0  range0    0   pwl(0 0 10.75u 0 10.755u 1.8 30.75u 1.8 30.755u 0
