@@ -18,91 +18,67 @@ module phase_sequencer (
   output logic       over
 );
 
-  // Frame timings. Code 3 decodes as code 0.
-  localparam logic [1:0] NOMINAL = 2'd0;
-  localparam logic [1:0] LONG    = 2'd1;
-  localparam logic [1:0] SHORT   = 2'd2;
-
   logic [4:0] count;
   logic [4:0] count_next;
-  logic       rst_next;
-  logic       clamp_next;
-  logic       sample_next;
-  logic [1:0] timing;
-  logic [1:0] timing_next;
-  logic [1:0] requested;
+  logic       long_frame;
+  logic       short_frame;
+  logic       want_long;
+  logic       want_short;
   logic       started;
   logic       wrap;
-  logic       converted;
-  logic       converted_next;
+  logic       take;
+  logic       same;
+  logic       release_now;
+  logic       window_end;
 
-  always_comb begin
-    case (range)
-      2'd1:    requested = LONG;
-      2'd2:    requested = SHORT;
-      default: requested = NOMINAL;
-    endcase
-  end
+  // Range 1 runs long frames and range 2 short windows. Code 3 decodes as
+  // code 0, so a change between them is no change.
+  assign want_long  = range == 2'd1;
+  assign want_short = range == 2'd2;
+  assign same       = want_long == long_frame && want_short == short_frame;
+
+  // The low four bits wrap by themselves, and bit 4 counts only in a long frame.
+  assign wrap             = &count[3:0] && (count[4] || !long_frame);
+  assign count_next[3:0]  = count[3:0] + 4'd1;
+  assign count_next[4]    = long_frame && (count[4] ^ &count[3:0]);
 
   // The range is taken at each frame's start, and on the first edge after the
   // release of rst_n, so that frame 0 already runs in it.
-  assign wrap        = count == (timing == LONG ? 5'd31 : 5'd15);
-  assign count_next  = wrap ? 5'd0 : count + 5'd1;
-  assign timing_next = (wrap || !started) ? requested : timing;
+  assign take = wrap || !started;
 
-  // Phases of the next cycle. Each range keeps 2 us from the fall of rst to
-  // the first sample, and clamp is high between the two.
-  always_comb begin
-    case (timing_next)
-      LONG: begin
-        rst_next    = count_next <= 5'd12;
-        clamp_next  = count_next >= 5'd13 && count_next <= 5'd14;
-        sample_next = count_next >= 5'd14 && count_next <= 5'd30;
-      end
-      SHORT: begin
-        rst_next    = count_next <= 5'd8;
-        clamp_next  = count_next >= 5'd9 && count_next <= 5'd10;
-        sample_next = count_next >= 5'd10 && count_next <= 5'd14;
-      end
-      default: begin
-        rst_next    = count_next <= 5'd4;
-        clamp_next  = count_next >= 5'd5 && count_next <= 5'd6;
-        sample_next = count_next >= 5'd6 && count_next <= 5'd14;
-      end
-    endcase
-  end
+  // rst falls at the start of cycle 5, 13 or 9, which keeps 2 us to the first
+  // sample in every range, and sample falls at the start of the last cycle.
+  assign release_now = count == {1'b0, long_frame || short_frame, !short_frame, 2'b00};
+  assign window_end  = count == {long_frame, 4'b1110};
 
-
-  // A frame in a new range holds no conversion in it, so valid stays low
-  // through the first frame after a change.
-  assign converted_next = wrap ? requested == timing : converted;
-
-  // Outputs are decoded from the next count and registered with it, which puts
-  // every phase edge on a clock edge with no gate between flop and port. Frame
-  // 0 holds no conversion yet, so valid waits for the first wrap after reset.
-  // clamp stays open while rst is high, so that C2 never loads the reset loop.
-  // over takes the detector's latch at the frame's start and holds it through
-  // the frame, together with valid.
+  // Every phase leaves a flip-flop directly and changes on a clock edge. clamp
+  // rises as rst falls, so that C2 never loads the reset loop, and falls one
+  // cycle after sample rises. valid marks cycles 0 to 4 of a frame whose
+  // previous frame ran in the same range, which leaves it low through frame 0
+  // and through the first frame after a change. over takes the detector's
+  // latch at the frame's start and holds it through the frame, with valid.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count     <= 5'd0;
-      timing    <= NOMINAL;
-      started   <= 1'b0;
-      converted <= 1'b0;
+      count       <= 5'd0;
+      long_frame  <= 1'b0;
+      short_frame <= 1'b0;
+      started     <= 1'b0;
       rst    <= 1'b1;
       clamp  <= 1'b0;
       sample <= 1'b0;
       valid  <= 1'b0;
       over   <= 1'b0;
     end else begin
-      count     <= count_next;
-      timing    <= timing_next;
-      started   <= 1'b1;
-      converted <= converted_next;
-      rst    <= rst_next;
-      clamp  <= clamp_next;
-      sample <= sample_next;
-      valid  <= converted_next && count_next <= 5'd4;
+      count   <= count_next;
+      started <= 1'b1;
+      if (take) begin
+        long_frame  <= want_long;
+        short_frame <= want_short;
+      end
+      rst    <= wrap || (rst && !release_now);
+      clamp  <= (rst && release_now) || (clamp && !sample);
+      sample <= (clamp && !sample) || (sample && !window_end);
+      valid  <= wrap ? same : valid && count != 5'd4;
       if (wrap)
         over <= trip;
     end
