@@ -148,6 +148,52 @@ def logic_table(figures):
     return "\n".join(lines)
 
 
+RANGE_ROWS = {0: ("gain", "inl"), 1: ("gain_range1", "inl_range1"), 2: ("gain_range2", "inl_range2")}
+RANGE_NAMES = {0: "", 1: "_r1", 2: "_r2"}
+
+
+def extreme(table, name, corner, pick):
+    entries = table.get((name, corner))
+    if not entries:
+        return None
+    return pick(value for _, value, _ in entries)
+
+
+def number(value, form):
+    return "-" if value is None else form.format(value)
+
+
+def ranges_table(extracted, figures):
+    lines = ["| Range | Corner | Gain, model, MOhm | Gain, transistors, MOhm | INL, transistors, % | "
+             "Noise, model, pA | Offset, model, pA |",
+             "|---|---|---|---|---|---|---|"]
+    for code, (gain_row, inl_row) in RANGE_ROWS.items():
+        suffix = RANGE_NAMES[code]
+        for corner in CORNERS:
+            model = [figure(figures, "model", corner, name)
+                     for name in (f"gain{suffix}_mohm", f"inoise{suffix}_pa", f"offset{suffix}_pa")]
+            gain = extreme(extracted, gain_row, corner, min)
+            inl = extreme(extracted, inl_row, corner, max)
+            lines.append(f"| {code} | {corner} | {model[0]:.2f} | {number(gain, '{:.2f}')} | "
+                         f"{number(inl, '{:.3f}')} | {model[1]:.2f} | {model[2]:+.1f} |")
+    return "\n".join(lines)
+
+
+def overrange_table(extracted):
+    lines = ["| Corner | Upper trip, mV | Lower trip, mV | Upper fold onset, mV | Lower fold onset, mV |",
+             "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        cells = []
+        for name in ("trip_high", "trip_low"):
+            low = extreme(extracted, name, corner, min)
+            high = extreme(extracted, name, corner, max)
+            cells.append("-" if low is None else f"{low:.1f} to {high:.1f}")
+        for name in ("fold_high", "fold_low"):
+            cells.append(number(extreme(extracted, name, corner, min), "{:.1f}"))
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 CORE_ROWS = [("pm_reset_core", "Reset-loop phase margin, OTA and integrator", "deg", "{:.1f}"),
              ("a_s_sampler", "Attenuation a_s, CDS sampler", "V/V", "{:.4f}"),
              ("buffer_window", "Input window high edge, buffer", "V", "{:.3f}"),
@@ -194,6 +240,8 @@ def build(record):
         "model_table": model_table(figures),
         "logic_table": logic_table(figures),
         "core_table": core_table(run, core),
+        "ranges_table": ranges_table(extracted, figures),
+        "overrange_table": overrange_table(extracted),
     }
     try:
         return text.format(**fields)
