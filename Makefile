@@ -14,8 +14,8 @@ LOGIC   := build/logic/phase_sequencer.spice
 RTL_SIM := build/logic/bench
 VVP     := build/logic/offset_sequencer.vvp
 LAYOUT  := build/layout/ota.gds
-CELLS   := ota integrator cds_sampler buffer bias_tree
-SCRIPTS := core cds_sampler buffer bias_tree
+CELLS   := ota integrator cds_sampler buffer bias_tree overrange
+SCRIPTS := core overrange cds_sampler buffer bias_tree
 DRAWN   := $(CELLS:%=build/layout/%.oriented.spice)
 PLOT_PY ?= $(PYTHON_EXE)
 

@@ -22,8 +22,8 @@ xa1p   plate  hold    v1     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 * falls from vpre to vss as plate rises from vpre to v1. The MIM ratio holds
 * over the cap corners, because C_a is drawn long with the perimeter ratio
 * equal to the area ratio.
-xcahi  x_hi   plate   sky130_fd_pr__cap_mim_m3_1 w=5.46 l=1.035                                              $ C_a 13.3 fF, about 16 fF on v1 for both sides with the switches
-xcbhi  x_hi   plate_hi sky130_fd_pr__cap_mim_m3_1 w=1.74 l=1.74                                             $ C_b 7.1 fF, 0.537 of C_a: 457 mV, 461 mV with the comparator's overdrive
+xcahi  x_hi   plate   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=1.04                                                $ C_a 13.4 fF, 1.04 um high as the 5 nm grid allows, about 16 fF on v1 for both sides with the switches
+xcbhi  x_hi   plate_hi sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75                                             $ C_b 7.2 fF, 0.535 of C_a in area and in perimeter: 457 mV, 461 mV with the comparator's overdrive
 
 xbhvn  plate_hi hold  vpre   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xbhvp  plate_hi hold_b vpre  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xbhvn
@@ -54,8 +54,8 @@ xfhn   z_hi   clear   vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 * ------------------------------------------------------------------------------
 * As the upper one with plate_lo rising from vss to vpre, so x_lo balances
 * again at v1 - vpre = -(C_b / C_a) * vpre.
-xcalo  x_lo   plate   sky130_fd_pr__cap_mim_m3_1 w=5.46 l=1.035                                              $ as xcahi
-xcblo  x_lo   plate_lo sky130_fd_pr__cap_mim_m3_1 w=1.74 l=1.74                                             $ as xcbhi
+xcalo  x_lo   plate   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=1.04                                                $ as xcahi
+xcblo  x_lo   plate_lo sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75                                             $ as xcbhi
 
 xblsn  plate_lo hold  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xblvn  plate_lo hold_b vpre  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum

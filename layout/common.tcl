@@ -129,7 +129,7 @@ proc single {cell name x bottom} {
     lassign $::diff($name) - y1 - y2
     lassign $::pad($name) - g1 - g2
     place $cell $x [expr {$bottom - $y1}]
-    set offset [expr {[size $name l] / 2 + 0.145}]
+    set offset [expr {[size $name l] / 2.0 + 0.145}]
     set gate [expr {$bottom + ($g1 + $g2) / 2 - $y1}]
     set lane [expr {$x + $offset + 0.6}]
     rect m1 $x [expr {$gate - 0.115}] [expr {$lane + 0.18}] [expr {$gate + 0.115}]
