@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
 # common.tcl    drawing helpers and schematic look-ups shared by every layout script
 # ------------------------------------------------------------------------------
-# Sourced by layout/core.tcl, layout/cds_sampler.tcl, layout/buffer.tcl and
-# layout/bias_tree.tcl. Sizes are in um.
+# Sourced by layout/core.tcl, layout/cds_sampler.tcl, layout/buffer.tcl,
+# layout/bias_tree.tcl and layout/overrange.tcl. Sizes are in um.
 
 set out build/layout
 file mkdir $out
