@@ -21,9 +21,12 @@ xa1p   plate  hold    v1     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 * x_hi balances again when v1 - vpre = (C_b / C_a) * vpre, because plate_hi
 * falls from vpre to vss as plate rises from vpre to v1. The MIM ratio holds
 * over the cap corners, because C_a is drawn long with the perimeter ratio
-* equal to the area ratio.
-xcahi  x_hi   plate   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=1.04                                                $ C_a 13.4 fF, 1.04 um high as the 5 nm grid allows, about 16 fF on v1 for both sides with the switches
-xcbhi  x_hi   plate_hi sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75                                             $ C_b 7.2 fF, 0.535 of C_a in area and in perimeter: 457 mV, 461 mV with the comparator's overdrive
+* equal to the area ratio (0.535 against a C_b of 2.51 um square).
+* The drawn cell couples a fixed charge onto x when rst falls (mid, rst and
+* rst_b), and its error on v1 falls as C_a grows, so C_a is twice what the
+* window needs. Each C_b is then trimmed on the extraction at tt.
+xcahi  x_hi   plate   sky130_fd_pr__cap_mim_m3_1 w=7.89 l=1.49                                              $ C_a 26.6 fF, about 47 fF on v1 for both sides while rst is low
+xcbhi  x_hi   plate_hi sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5                                               $ C_b 14.1 fF, 10 nm under 2.51 um for the drawn coupling: -5 mV, 459 mV extracted
 
 xbhvn  plate_hi hold  vpre   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xbhvp  plate_hi hold_b vpre  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xbhvn
@@ -54,8 +57,8 @@ xfhn   z_hi   clear   vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 * ------------------------------------------------------------------------------
 * As the upper one with plate_lo rising from vss to vpre, so x_lo balances
 * again at v1 - vpre = -(C_b / C_a) * vpre.
-xcalo  x_lo   plate   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=1.04                                                $ as xcahi
-xcblo  x_lo   plate_lo sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75                                             $ as xcbhi
+xcalo  x_lo   plate   sky130_fd_pr__cap_mim_m3_1 w=7.89 l=1.49                                              $ as xcahi
+xcblo  x_lo   plate_lo sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44                                             $ C_b 13.5 fF, 70 nm under 2.51 um for the drawn coupling: -23 mV, 460 mV extracted
 
 xblsn  plate_lo hold  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xblvn  plate_lo hold_b vpre  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum

@@ -29,7 +29,7 @@ foreach name $mos {
     set diff($name) [extent [expr {[string match *pfet* $model] ? "pdiff" : "ndiff"}]]
     set pad($name) [extent pc]
 }
-foreach name {xcahi xcbhi xcs} {
+foreach name {xcahi xcbhi xcalo xcblo xcs} {
     device ovr_$name sky130_fd_pr__cap_mim_m3_1 [list w [size $name w] l [size $name l]]
     set plate($name) [extent m3]
     set top($name) [extent mimcc]
@@ -198,8 +198,8 @@ foreach side {hi lo} {
     set s [string index $side 0]
     set xa $at(a_$side)
     set xb $at(b_$side)
-    lassign [capacitor xcahi [expr {$xa - 0.3}]] - a2 ya
-    lassign [capacitor xcbhi "" [expr {$xb + 0.3}]] b1 - yb
+    lassign [capacitor xca$side [expr {$xa - 0.3}]] - a2 ya
+    lassign [capacitor xcb$side "" [expr {$xb + 0.3}]] b1 - yb
     tab $xa
     tab $xb
 
@@ -238,7 +238,7 @@ via 3 [expr {$xf + 0.45}] $yx
 set es [expr {($s1 + $s2) / 2.0}]
 rect m4 [expr {min($es, $xf + 0.45) - 0.15}] [expr {$yx - 0.15}] [expr {max($es, $xf + 0.45) + 0.15}] [expr {$yx + 0.15}]
 strap $es $ys
-set ytop [expr {$ycap + 2 * max([lindex $plate(xcbhi) 3], [lindex $plate(xcs) 3]) + 1.5}]
+set ytop [expr {$ycap + 2 * max([lindex $plate(xcbhi) 3], [lindex $plate(xcblo) 3], [lindex $plate(xcs) 3]) + 1.5}]
 
 # ------------------------------------------------------------------------------
 # Channel

@@ -11,3 +11,24 @@
 **Fix.** The switch's mid contact is drawn without its metal1 column (the generator's viasrc 0) and is reached through one mcon under its via. Every terminal beside a rising x terminal takes its via on its own contact. Together these bring mid to x down to 188 aF. The track next to the row carries only v1, and vss and vdd take the next two, so only static buses pass under the x devices and both halves carry the same coupling. The extraction then trips at 454.8 mV and 490.4 mV at tt.
 
 The rest is set by the kit device and the auto-zero scheme, not by the wiring: mid's swing onto the switch's own x contact, and the dummy's balance against rst. The lower level stays above the window at every corner until the circuit accounts for these couplings.
+
+## Second cut
+
+**Cause.** A coupled charge Q on x moves a trip level by about Q / C_a referred to v1, so the remaining couplings are fixed by the circuit and not by the wiring.
+
+**Fix.** C_a is doubled to 26.6 fF (7.89 um by 1.49 um) on both sides, which halves every coupling error. An untrimmed C_b of 2.51 um square keeps C_b/C_a at 0.535 in area and in perimeter. With C_b at 2.51 um the extraction at tt tripped at a median of 463.4 mV and 482.9 mV over 20 draws. Each C_b is then trimmed on the extraction at tt, to 2.50 um on the upper side (-5 mV) and 2.44 um on the lower side (-23 mV). Note that the MIM generator draws the sides on a 10 nm grid. The trimmed medians at tt are 458.7 mV and 460.1 mV.
+
+The results over 20 draws of the extraction are given in the following table.
+
+| Run | trip_high_mv | trip_low_mv | supply_ua | v1_kick_mv | in_range_trip | cleared | late_trip |
+|---|---|---|---|---|---|---|---|
+| tt | 455.5 to 465.4 | 451.9 to 463.0 | 0.36 to 0.47 | 1.32 to 3.42 | 0 | 1 | 0 to 1 |
+| ss_0C | 459.1 to 469.4 | 450.6 to 461.7 | 0.29 to 0.39 | 0.86 to 1.00 | 0 | 1 | 0 |
+| ss_0C_lowcap | 454.8 to 467.5 | 448.4 to 462.5 | 0.29 to 0.39 | 0.88 to 1.01 | 0 | 1 | 0 |
+| ff_70C | 451.4 to 460.5 | 456.8 to 465.6 | 0.53 to 0.65 | 2.31 to 3.51 | 0 | 1 | 0 |
+| ff_70C, vdd = 1.62 V | 452.8 to 463.3 | 451.9 to 462.4 | 0.44 to 0.55 | 2.09 to 3.37 | 0 | 1 | 0 |
+| tt, schematic | 454.2 to 462.2 | 433.0 to 441.0 | 0.33 to 0.42 | 0.82 to 1.51 | 0 to 1 | 1 | 0 |
+
+Every extracted trip level lies in the 440 to 476 mV window. The schematic does not hold the drawn coupling, so its lower level sits about 23 mV below the extraction's and leaves the window. The kickback on v1 still exceeds 2 mV at tt and at ff_70C. One draw at tt (seed 4) sets the latch 0.7 us after sample falls, while set stays low. The nets that move then (z_lo, low_trip and calm) have no extracted coupling to trip or trip_b, so this is not yet explained.
+
+While rst is low, v1 carries about 47 fF (a 10 mV step on the extraction at tt), against 2.7 fF in reset. This includes the first stages' Miller capacitance seen through C_a.
