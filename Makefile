@@ -159,7 +159,7 @@ model: setup
 RECORD    ?= doc/runs/$(shell cat doc/runs/current 2>/dev/null)
 RUN       ?= build/signoff/raktia
 CORE      ?= build/signoff/core
-SCHEMATIC := channel offset startup noise stability steps ota model buffer
+SCHEMATIC := channel offset startup noise stability steps ota model buffer overrange ranges
 
 datasheet: $(STAMP)
 	$(PYTHON) scripts/datasheet/build.py $(RECORD) doc/datasheet.md

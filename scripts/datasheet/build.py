@@ -197,7 +197,9 @@ def overrange_table(extracted):
 CORE_ROWS = [("pm_reset_core", "Reset-loop phase margin, OTA and integrator", "deg", "{:.1f}"),
              ("a_s_sampler", "Attenuation a_s, CDS sampler", "V/V", "{:.4f}"),
              ("buffer_window", "Input window high edge, buffer", "V", "{:.3f}"),
-             ("bias_settle", "vbn error at the first sample of frame 1, bias tree", "mV", "{:.3f}")]
+             ("bias_settle", "vbn error at the first sample of frame 1, bias tree", "mV", "{:.3f}"),
+             ("trip_high_core", "Trip level above vpre, overrange detector", "mV", "{:.1f}"),
+             ("trip_low_core", "Trip level below vpre, overrange detector", "mV", "{:.1f}")]
 
 
 def core_table(run, core):

@@ -31,7 +31,7 @@ raktia is a 50 MOhm switched-capacitor integrating transimpedance front end for 
 
 The OTA is built from one unit inverter (nfet_01v8_lvt 8/0.5 over pfet_01v8 48/0.5) repeated between two floating rails, ptop and nbot. One NMOS tail from vbn sets the current of every inverter, and a sense inverter with its gate on vref (0.64 V) drives the PMOS tail, so the rails settle where a unit trips at vref at every corner. A Miller capacitor from the sense inverter's output to nbot compensates that common-mode servo. Stage 1 is the pseudo-differential input pair (three units a side) with diode loads and cross-coupled loads at 0.9 of them (two units each), stage 2 is seven units on the same rails with a Miller capacitor and a triode nulling device. In reset the OTA follows vref through the rst TG while C1 is charged to vpre - vref; when rst falls at the start of cycle 5 the series TG joins C1's plate to the output, which steps to vpre and ramps from there. clamp stays open while rst is high, so C2 never loads the reset loop, and closes with the fall of rst for cycles 5 and 6. Ranges 1 and 2 move the fall of rst and the second sample and keep 2 us from the fall of rst to the first sample. The overrange detector is a pair of auto-zeroed comparators on v1, whose thresholds near vpre +- 0.46 V are set by a MIM ratio against vpre, and a latch that is open from the fall of rst to the second sample; the sequencer copies it into over at the next frame's start.
 
-The blocks are hand-written SPICE subcircuits in cells/ (ota, integrator, core, cds_sampler, buffer, bias_tree, overrange, the analog front end, front, and the top, channel). The phase sequencer is SystemVerilog in rtl/, synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists of its cells; the offset bench and the ranges bench run its RTL in Icarus inside ngspice, so that their runs simulate the analog blocks only (note "Offset bench: the sequencer as RTL in the offset runs"). Every analog block is drawn by a short Magic script from the kit's device generators (layout/core.tcl for the OTA and the integrator, layout/cds_sampler.tcl, layout/buffer.tcl and layout/bias_tree.tcl), and every bench simulates their extraction.
+The blocks are hand-written SPICE subcircuits in cells/ (ota, integrator, core, cds_sampler, buffer, bias_tree, overrange, the analog front end, front, and the top, channel). The phase sequencer is SystemVerilog in rtl/, synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists of its cells; the offset bench and the ranges bench run its RTL in Icarus inside ngspice, so that their runs simulate the analog blocks only (note "Offset bench: the sequencer as RTL in the offset runs"). Every analog block is drawn by a short Magic script from the kit's device generators (layout/core.tcl for the OTA and the integrator, layout/cds_sampler.tcl, layout/buffer.tcl, layout/bias_tree.tcl and layout/overrange.tcl), and every bench simulates their extraction.
 
 ![Drawn core](doc/figures/core_layout.png)
 
@@ -40,6 +40,8 @@ The blocks are hand-written SPICE subcircuits in cells/ (ota, integrator, core, 
 ![Drawn buffer](doc/figures/buffer_layout.png)
 
 ![Drawn bias tree](doc/figures/bias_tree_layout.png)
+
+![Drawn overrange detector](doc/figures/overrange_layout.png)
 
 ## 2. Results
 
