@@ -12,10 +12,10 @@
 * Blocks
 * ------------------------------------------------------------------------------
 xbias ibias rst_n vbn vdd vss bias_tree
-xcore iin vref v1 rst vpre vbn vdd vss core
+xcore iin vref v1 rst_loop vpre vbn vdd vss core
 xcds  v1 v3 vclamp clamp sample vdd vss cds_sampler
 xbuf  v3 out vbn vdd vss buffer
-xover v1 vpre rst clamp sample vbn trip vdd vss overrange
+xover v1 vpre rst clamp sample vbn trip rst_loop vdd vss overrange
 
 * ------------------------------------------------------------------------------
 * Wire load estimates between blocks

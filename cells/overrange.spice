@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * overrange.spice    auto-zeroed window comparator on v1 with a frame latch
 * ------------------------------------------------------------------------------
-.subckt overrange v1 vpre rst clamp sample vbn trip vdd vss
+.subckt overrange v1 vpre rst clamp sample vbn trip rst_loop vdd vss
 
 * Junction areas follow W * 0.29 um and perimeters 2 * (W + 0.29) um.
 
@@ -139,4 +139,16 @@ xbn1   trip_b set     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xbn2   trip_b trip    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xbp1   trip_m set     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x for the series pair
 xbp2   trip_b trip    trip_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xbp1
+
+* ------------------------------------------------------------------------------
+* Loop reset
+* ------------------------------------------------------------------------------
+* rst_loop = rst or trip drives the core's reset, so that a frame marked over
+* ends in the reset state. The loop then stays closed through the overload and
+* holds inn at vref, where an open loop would rail v1 and drive inn into the
+* junctions, from which the next 5 us reset cannot recover at ss.
+xrln1  rst_loop rst_b  rl_n   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ NAND of rst_b and trip_b, 2x minimum for the series pair
+xrln2  rl_n   trip_b  vss    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ as xrln1
+xrlp1  rst_loop rst_b  vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ drives the core's reset switches, about 15 fF, in a nanosecond
+xrlp2  rst_loop trip_b vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ as xrlp1
 .ends overrange
