@@ -37,8 +37,11 @@ vhold v1 hold 0
 rdc   hold x 1g
 xcds  v1 v3 vclamp clamp sample vdd 0 cds_sampler
 xbuf  v3 out vbn vdd 0 buffer
-xover v1 vpre rst clamp sample vbn trip vdd 0 overrange
+* The detector loads v1 as in the channel. Its loop reset drives a load
+* alone, because its latch has no defined state in an operating point.
+xover v1 vpre rst clamp sample vbn trip rst_loop vdd 0 overrange
 ctrip trip 0 2f
+cloop rst_loop 0 15f
 cadc  out 0 2p
 
 * Tian probe: vtian carries the voltage injection, itian the current injection
