@@ -18,9 +18,12 @@ CYCLE   = frames.CYCLE
 CODES   = [0, 1, 2]
 
 # Input of each frame in full scales of its range. The first frame of a range
-# is read as well as the rest, and an in-range frame follows each overload of
-# 100 times full scale.
-LEVELS = [-0.5, -1.0, 1.0, 1.1, -1.1, 1.25, -1.25, 2.0, -2.0, 10.0, -10.0, 100.0, 0.0, -100.0, 0.5]
+# is read as well as the rest. The line is fitted to the first five frames, and
+# an in-range frame follows each overload of 100 times full scale.
+LEVELS = [-0.5, -1.0, 0.0, 0.5, 1.0, 1.1, -1.1, 1.25, -1.25, 2.0, -2.0, 10.0, -10.0,
+          100.0, 0.0, -100.0, 0.5]
+FITTED = 5
+OVERLOAD = 100.0
 
 # The range inputs change in this cycle of the last frame of a range, so that
 # the sequencer takes the new code at the next frame's start.
@@ -245,7 +248,7 @@ def measure(folder):
 
     for code in CODES:
         chosen = [frame for frame in plan if frame.code == code]
-        inside = [frame for frame in chosen if frame.in_range]
+        inside = chosen[:FITTED]
         slope, intercept = fit(inside, reads[[frame.index for frame in inside]])
         timing = frames.RANGES[code]
         span = abs(slope) * timing.full_scale
@@ -259,10 +262,10 @@ def measure(folder):
                   f"out {reads[frame.index]:.5f} V  error {errors[frame.index]:+8.3f} % FS  {flag}")
 
         inl = max(abs(errors[frame.index]) for frame in inside) / 2
-        marked_in_range = sum(1 for frame in inside if marks[frame.index])
+        marked_in_range = sum(1 for frame in chosen if frame.in_range and marks[frame.index])
         unmarked = [abs(errors[frame.index]) for frame in chosen if not marks[frame.index]]
         recovery = [abs(errors[after.index]) for frame, after in zip(chosen, chosen[1:])
-                    if abs(frame.level) >= 100]
+                    if abs(frame.level) >= OVERLOAD]
         if not recovery:
             raise raw.MeasureError(f"range {code} has no frame after an overload of 100 times full scale")
 

@@ -26,7 +26,7 @@ def test_frames_follow_each_other():
     assert [frame.code for frame in plan] == [code for code in ranges.CODES for _ in ranges.LEVELS]
     for before, frame in zip(plan, plan[1:]):
         assert frame.start == pytest.approx(before.stop)
-    assert plan[15].timing.frame_cycles == 32
+    assert plan[len(ranges.LEVELS)].timing.frame_cycles == 32
 
 
 def test_steps_fall_in_the_last_cycle_of_a_frame():
@@ -140,7 +140,7 @@ def test_unmarked_fold_is_an_error(records, tmp_path, capsys):
 
 def test_marked_frame_within_full_scale_is_counted(records, tmp_path, capsys):
     plan = ranges.schedule()
-    marked = [abs(frame.level) > 1.5 or frame.level == 0.5 for frame in plan]
+    marked = [abs(frame.level) > 1.5 or frame.level == 1.0 for frame in plan]
     write_record(records, tmp_path, plan, held(plan), marked)
     result = run(records, tmp_path, capsys)
     assert [result[f"marked_in_range_r{code}"] for code in ranges.CODES] == [1, 1, 1]
