@@ -30,11 +30,11 @@ vguide  guide  0      pwl(0 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 1
 +                         2n 0 2.25n 1 2.5n 0 2.75n 1 3n 0 3.25n 1 3.5n 0 3.75n 1
 +                         4n 0 4.25n 1 4.5n 0 4.75n 1 5n 0 500n 0) r=0 td=0.5u
 
-* Bench electrode. Frames 0 to 4 and 6 at +3 nA, frame 5 at -3 nA to show a response.
+* Bench electrode. Frames 0 to 2 and 4 at +3 nA, frame 3 at -3 nA to show a response.
 vsol    sol    0      pwl(0 0 10u 0.64)
 rsol    sol    el     100k
 cdl     el     iin    0.5p
-ifar    el     iin    pwl(0 3n 91u 3n 91.005u -3n 107u -3n 107.005u 3n)
+ifar    el     iin    pwl(0 3n 59u 3n 59.005u -3n 75u -3n 75.005u 3n)
 
 * ------------------------------------------------------------------------------
 * DUT
@@ -49,7 +49,7 @@ cadc out 0 2p
 .control
 set num_threads=1
 save v(out) v(vclamp)
-tran 20n 130u 0 10n
+tran 20n 98u 0 10n
 write startup.raw v(out) v(vclamp)
 .endc
 .end

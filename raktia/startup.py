@@ -8,11 +8,11 @@ from raktia import frames, raw
 
 FILE          = "startup.raw"
 TIMING        = frames.STARTUP
-CURRENTS_NA   = np.array([3.0, 3.0, 3.0, 3.0, 3.0, -3.0, 3.0])
-EARLY_FRAMES  = range(0, 5)
-LOW_FRAME     = 5
-HIGH_FRAME    = 6
-SETTLED_FRAME = 4
+CURRENTS_NA   = np.array([3.0, 3.0, 3.0, -3.0, 3.0])
+EARLY_FRAMES  = range(0, 3)
+LOW_FRAME     = 3
+HIGH_FRAME    = 4
+SETTLED_FRAME = 2
 GAIN_MIN_MOHM = 25.0
 GAIN_MAX_MOHM = 100.0
 SPAN_NA       = 12.0

@@ -23,7 +23,7 @@ def ready_after(frame):
 
 
 def test_good_start(records, tmp_path, capsys):
-    status, result, _ = run(records, tmp_path, capsys, [1.5, LOW, LOW, LOW, LOW, HIGH, LOW])
+    status, result, _ = run(records, tmp_path, capsys, [1.5, LOW, LOW, HIGH, LOW])
     assert status == 0
     assert result["ready_us"] == pytest.approx(ready_after(1))
     assert result["ready_us"] == pytest.approx(37.0)
@@ -31,25 +31,25 @@ def test_good_start(records, tmp_path, capsys):
 
 
 def test_late_start(records, tmp_path, capsys):
-    status, result, _ = run(records, tmp_path, capsys, [1.5, 1.2, LOW + 0.04, LOW, LOW, HIGH, LOW])
+    status, result, _ = run(records, tmp_path, capsys, [1.5, 1.2, LOW + 0.004, HIGH, LOW])
     assert status == 0
-    assert result["ready_us"] == pytest.approx(69.0)
+    assert result["ready_us"] == pytest.approx(53.0)
     assert result["ready_us"] > 40
 
 
 def test_within_one_percent_counts(records, tmp_path, capsys):
     band = 0.01 * 12 * 0.047
-    levels = [LOW + 1.5 * band, LOW + 0.9 * band, LOW, LOW, LOW, HIGH, LOW]
+    levels = [LOW + 1.5 * band, LOW + 0.9 * band, LOW, HIGH, LOW]
     status, result, _ = run(records, tmp_path, capsys, levels)
     assert status == 0
     assert result["ready_us"] == pytest.approx(ready_after(1))
 
 
 @pytest.mark.parametrize("levels", [
-    pytest.param([1.8] * 7, id="stuck"),
-    pytest.param([HIGH, HIGH, HIGH, HIGH, HIGH, LOW, HIGH], id="reversed"),
-    pytest.param([LOW, LOW, LOW, LOW, LOW, 0.9 + 0.15 * 3, 0.9 - 0.15 * 3], id="gain_too_high"),
-    pytest.param([1.5, 1.4, 1.3, 1.2, 1.1, HIGH, LOW], id="not_settled_by_frame_4"),
+    pytest.param([1.8] * 5, id="stuck"),
+    pytest.param([HIGH, HIGH, HIGH, LOW, HIGH], id="reversed"),
+    pytest.param([LOW, LOW, LOW, 0.9 + 0.15 * 3, 0.9 - 0.15 * 3], id="gain_too_high"),
+    pytest.param([1.5, 1.4, 1.3, HIGH, LOW], id="not_settled_by_frame_2"),
 ])
 def test_failed_start(records, tmp_path, capsys, levels):
     status, result, error = run(records, tmp_path, capsys, levels)
