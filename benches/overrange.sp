@@ -38,9 +38,11 @@ cv1     v1     0      300f
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-* ctrip stands for one flip-flop's D input.
-xdut    v1 vpre rst clamp sample vbn trip vdd 0 overrange
+* ctrip stands for one flip-flop's D input, and crst for the core's reset
+* switches with their wiring.
+xdut    v1 vpre rst clamp sample vbn trip rst_loop vdd 0 overrange
 ctrip   trip   0      2f
+crst    rst_loop 0    15f
 
 * ------------------------------------------------------------------------------
 * Control

@@ -144,11 +144,21 @@ set logic {
     {n} {dev xqp1} {dev xqp2} {dev xbp1} {dev xbp2}
 }
 
+set loop {{dev xrlp1} {dev xrlp2} {break} {dev xrln1} {dev xrln2} {p}}
+
 set xstart 0.0
 set x [row $xstart [half lo]]
 set x [row $x $plates]
 set x [row $x [half hi]]
-set xend [row $x $logic]
+set x [row $x $logic]
+
+# Loop reset gate, beside the latch. Its lanes are kept apart, so that the
+# buses of the rest of the cell are packed as before.
+set kept $lanes
+set lanes [dict create]
+set xend [row $x $loop]
+set extra $lanes
+set lanes $kept
 
 # ------------------------------------------------------------------------------
 # N-wells
@@ -262,6 +272,7 @@ foreach net {vdd vss v1} {
     set spans [linsert [lreplace $spans $k $k] 0 [lindex $spans $k]]
 }
 set ends {}
+set last [dict create]
 foreach span $spans {
     lassign $span net x1 x2
     set track 0
@@ -277,6 +288,49 @@ foreach span $spans {
         rect m2 [expr {$xl - 0.14}] [expr {$y - 0.19}] [expr {$xl + 0.14}] [expr {$yl + 0.18}]
         via 2 $xl $y
     }
+    dict set last $net [list $track $x2]
+}
+
+# Loop reset buses
+# A net that is last on its track extends its bus. Any other net takes a free
+# track, and a net with an earlier bus is joined to it in metal2 down its last
+# earlier lane. rst_loop runs on to the right edge of the cell.
+dict for {net points} $extra {
+    set xs [lmap point $points {lindex $point 0}]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {$net eq "rst_loop"} {set x2 $xright}
+    set track -1
+    set join {}
+    if {[dict exists $last $net]} {
+        lassign [dict get $last $net] shared end
+        if {[lindex $ends $shared] == $end} {
+            set track $shared
+            set x1 $end
+            lset ends $track $x2
+        } else {
+            set join [tcl::mathfunc::max {*}[lmap point [dict get $lanes $net] {lindex $point 0}]]
+            set x1 $join
+        }
+    }
+    if {$track < 0} {
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] > $x1 - 1.0} {incr track}
+        if {$track == [llength $ends]} {lappend ends $x2} else {lset ends $track $x2}
+    }
+    set y [expr {$ytrack - $track * $pitch}]
+    rect m3 [expr {$x1 - 0.3}] [expr {$y - 0.2}] [expr {$x2 + 0.3}] [expr {$y + 0.2}]
+    if {$join ne {}} {
+        set yold [dict get $bus $net]
+        rect m2 [expr {$join - 0.14}] [expr {min($y, $yold) - 0.19}] [expr {$join + 0.14}] [expr {max($y, $yold) + 0.19}]
+        via 2 $join $y
+    }
+    if {![dict exists $bus $net]} {dict set bus $net $y}
+    foreach point $points {
+        lassign $point xl yl
+        rect m2 [expr {$xl - 0.14}] [expr {$y - 0.19}] [expr {$xl + 0.14}] [expr {$yl + 0.18}]
+        via 2 $xl $y
+    }
 }
 set ybottom [expr {$ytrack - [llength $ends] * $pitch - 0.5}]
 
@@ -288,8 +342,12 @@ ring $xleft $ybottom $xright $ytop
 via 2 $xleft [dict get $bus vss]
 via 1 $xleft [dict get $bus vss]
 
-foreach net {v1 vpre rst clamp sample vbn trip vdd vss} {
+foreach net {v1 vpre rst clamp sample vbn trip rst_loop vdd vss} {
     set y [dict get $bus $net]
+    if {$net eq "rst_loop"} {
+        tag $net m3 $xright $y 1
+        continue
+    }
     set x1 [tcl::mathfunc::min {*}[lmap point [dict get $lanes $net] {lindex $point 0}]]
     tag $net m3 [expr {max($x1, $xleft + 0.6)}] $y 1
 }

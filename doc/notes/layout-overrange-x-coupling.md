@@ -32,3 +32,27 @@ The results over 20 draws of the extraction are given in the following table.
 Every extracted trip level lies in the 440 to 476 mV window. The schematic does not hold the drawn coupling, so its lower level sits about 23 mV below the extraction's and leaves the window. The kickback on v1 still exceeds 2 mV at tt and at ff_70C. One draw at tt (seed 4) sets the latch 0.7 us after sample falls, while set stays low. The nets that move then (z_lo, low_trip and calm) have no extracted coupling to trip or trip_b, so this is not yet explained.
 
 While rst is low, v1 carries about 47 fF (a 10 mV step on the extraction at tt), against 2.7 fF in reset. This includes the first stages' Miller capacitance seen through C_a.
+
+## Loop reset gate
+
+The NAND of rst_b and trip_b that drives rst_loop is placed right of the latch, at the end of the row and about 110 um from x_hi. Its lanes are packed after the rest of the channel, so every earlier bus keeps its track. rst_b and vss reach the gate on buses of their own, joined in metal2 below their last earlier lanes, and rst_loop runs on metal3 to a port label at the right edge of the cell. The extracted couplings onto x_hi and x_lo are the same as in the second cut. The wiring on rst_b grows from 33 fF to 44 fF, and rst_loop carries 4.9 fF. With the 15 fF of the core's reset switches, rst_loop falls in 0.29 ns and rises in 0.37 ns (10 to 90%), and falls 0.8 ns after rst at tt. The cell grows from 3898 um2 to 4098 um2.
+
+Note that the gate adds four devices to the extraction, so every draw takes its mismatch on other devices than in the second cut. The change is therefore read from the nominal runs, which are given in the following table for the second cut and for this one.
+
+| Corner | trip_high_mv | trip_low_mv | v1_kick_mv | supply_ua |
+|---|---|---|---|---|
+| tt | 459.08, 459.36 | 458.96, 458.21 | 2.53, 2.53 | 0.397, 0.401 |
+| ss_0C | 462.78, 462.99 | 456.70, 456.78 | 0.93, 0.93 | 0.326, 0.330 |
+| ss_0C_lowcap | 459.24, 459.43 | 456.34, 456.70 | 0.94, 0.94 | 0.326, 0.329 |
+| ff_70C | 455.24, 455.44 | 461.89, 461.91 | 2.64, 2.64 | 0.577, 0.621 |
+
+The supply current at ff_70C rises by 44 nA, which is the leakage of the gate's W = 1 um devices. The results over 20 draws of the extraction are given in the following table.
+
+| Run | trip_high_mv | trip_low_mv | supply_ua | v1_kick_mv | in_range_trip | cleared | late_trip |
+|---|---|---|---|---|---|---|---|
+| tt | 453.9 to 464.0 | 451.0 to 462.8 | 0.35 to 0.44 | 1.53 to 3.36 | 0 | 1 | 0 |
+| ss_0C | 457.2 to 467.9 | 449.9 to 462.1 | 0.28 to 0.37 | 0.85 to 1.00 | 0 | 1 | 0 |
+| ss_0C_lowcap | 452.3 to 465.0 | 447.8 to 462.8 | 0.28 to 0.37 | 0.87 to 1.00 | 0 | 1 | 0 |
+| ff_70C | 450.9 to 459.0 | 455.4 to 465.0 | 0.55 to 0.67 | 2.14 to 3.20 | 0 | 1 | 0 |
+
+The late trip of seed 4 at tt in the second cut is a solver event. The latch flips within one 0.9 ns time step while set and clear stay low, as z_lo falls through the inverter's threshold. The same draw on the second cut's extraction does not trip late with reltol = 1e-5 or with a maximum step of 1 ns, and its trip levels then move by less than 1 mV.
