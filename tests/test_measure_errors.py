@@ -59,10 +59,10 @@ def test_cut_before_last_read(records, tmp_path):
 
 
 def test_cut_before_startup_read(records, tmp_path):
-    levels = [0.759] * 5 + [1.041, 0.759]
+    levels = [0.759] * 3 + [1.041, 0.759]
     records.transient_record(tmp_path / "startup.raw", frames.STARTUP, levels,
-                             end=frames.STARTUP.read_time(6) - 1e-6)
-    assert_clear_failure(records.run_module("startup", tmp_path), "startup.raw", "before the read of frame 6")
+                             end=frames.STARTUP.read_time(4) - 1e-6)
+    assert_clear_failure(records.run_module("startup", tmp_path), "startup.raw", "before the read of frame 4")
 
 
 @pytest.mark.parametrize("vector", ["v(vclamp)", "i(vdd)", "v(vdd)"])
