@@ -249,7 +249,7 @@ The first transistor channel and two later revisions of the plan were read again
 4. Review of revision 4: the whole range
 =========================================
 
-The measurements after revision 3 and a fresh review of the plan's Section 9 found the faults below. The table gives the case, the fix taken into the design and the test or run that covers it. Status figures come from the sign-off run that .ci/run made on a clean clone of commit a66f4d0, with all five analog blocks extracted, and from the schematic runs on the same clone, unless another run is named. The gain ranges with the overrange output are not built yet, so R36, R37, R39 and R40 have no test yet.
+The measurements after revision 3 and a fresh review of the plan's Section 9 found the faults below. The table gives the case, the fix taken into the design and the test or run that covers it. Status figures come from the sign-off run that .ci/run made on a clean clone of commit a66f4d0, with all five analog blocks extracted, and from the schematic runs on the same clone, unless another run is named. The gain ranges and the overrange output are in Section 5, which gives R36, R37, R39, R40 and R43 to R50 their tests and status; the rows below keep their status of run a66f4d0.
 
 .. list-table::
    :header-rows: 1
@@ -351,3 +351,66 @@ The measurements after revision 3 and a fresh review of the plan's Section 9 fou
      - Three attempts (notes "Buffer window, attempt 1" to "attempt 3"): none meets the row at a buffer current that keeps inl, so the row carries out_of_reach.
      - buffer_low and buffer_high at ss_0C; inl at ss_0C_lowcap.
      - Out of reach, listed in signoff/pending. 0.536 V on the drawn buffer; buffer_high 1.188 V; inl 0.20% at ss_0C_lowcap.
+
+5. Gain ranges and overrange
+============================
+
+The table gives the tests and status of the faults about the gain ranges and the overrange output. Status figures come from `signoff sim signoff/raktia.toml ranges` and `signoff sim signoff/raktia.toml overrange --samples 20` on a clone of commit 77b9f1f with the detector from its schematic and every other block extracted, as the channel's benches now run it, and from the .ci/run of commit 77b9f1f (detector extracted), as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Id
+     - Fix
+     - Test
+     - Status
+   * - R36
+     - Range rows at tt, ss_0C, ss_0C_lowcap and ff_70C.
+     - gain_range1, gain_range2, inl_range1 and inl_range2 on the ranges bench.
+     - Met. Range 1 82.72 to 105.56 MOhm, range 2 21.93 to 27.94 MOhm, INL at most 0.126% and 0.152%.
+   * - R37
+     - The range rows run on the RTL deck, one transient a corner through ranges 0, 1 and 2 with a change between them, the first frame after each change judged.
+     - CI bench times (scripts/ci/bench_times.py).
+     - The ranges bench took 26.0 CPU minutes at four corners in the .ci/run of commit 77b9f1f, and the whole .ci/run 25 min 35 s.
+   * - R39
+     - Full scale 9 nA in range 2.
+     - reset_level_range2 at every corner.
+     - Met. At most 5.59 mV (ss_0C).
+   * - R40
+     - The model bench prints gain, noise and offset per range.
+     - model bench.
+     - Met in the model; the datasheet's table of ranges is not re-recorded yet.
+   * - R43
+     - An overrange output: a detector on v1 sets a latch that the sequencer copies into over.
+     - unmarked_error_r0 to r2, inputs from -100 to +100 times full scale.
+     - Met. At most 0.72% of full scale.
+   * - R44
+     - Rows for no marked frame within full scale and every frame marked or within 1% of full scale; frames at 1.1 and 1.25 times full scale are in the bench.
+     - over_in_range_r0 to r2 and unmarked_error_r0 to r2.
+     - Met at four corners.
+   * - R45
+     - The fold onset is the v1 level where a frame errs by 1% of full scale in the OTA's DC transfer; the trip levels lie between 440 and 476 mV.
+     - fold_high, fold_low and fold_high_ff_lowvdd (ota bench, 20 draws); trip_high, trip_low, trip_high_ff_lowvdd and trip_in_range (overrange bench, 20 draws); trip_high_core and trip_low_core on the drawn detector.
+     - fold rows met. The drawn detector meets its window; its schematic, which carries the drawn trim, misses trip_low (433.0 mV) and trip_in_range, both listed in signoff/pending.
+   * - R46
+     - over is taken at the frame's start and held through the frame.
+     - Icarus bench with a stub of the detector's latch pulsing in each cycle.
+     - Met, 0 failures.
+   * - R47
+     - Input steps fall in the last cycle of each frame.
+     - tests/test_measure_ranges.py.
+     - Met.
+   * - R48
+     - The datasheet gives the order of the codes, and 0 to 3 is no change.
+     - Icarus bench, every change between codes.
+     - Met, 0 failures.
+   * - R49
+     - The detector also drives the core's reset (rst or trip), so a marked frame ends with the loop closed (note "Overrange: the frame after an overload at the slow corners").
+     - overload_recovery_r0 to r2; the bench prints inn's range.
+     - Met, at most 0.46% of full scale.
+   * - R50
+     - The overrange levels ride in the range transient; the sequencer's netlist was timed and made smaller (note "Logic: the sequencer's netlist and the channel bench's time").
+     - CI times.
+     - The channel bench took 33.7 and the startup bench 22.8 CPU minutes at four corners in the .ci/run of commit 77b9f1f.
+
