@@ -4,4 +4,4 @@
 
 **Cause.** Almost all of that bench's time goes into the sequencer's cells, whose latch nodes force short steps at every clock edge: the same front end with the sequencer as RTL (the offset bench's deck) runs 136 us in about a minute and a half. The cost grows with the netlist.
 
-**Fix.** Each phase is now a flip-flop that is set and cleared at one count of the running frame's range, the counter's fifth bit counts only in range 1, and valid carries the conversion flag itself. The netlist has 13 flip-flops and 648 transistors, and the Icarus bench and the transistor-level check pass unchanged. The startup bench also reads five frames instead of seven, which is all that its row needs. In .ci/run on a clean clone of commit c05730f the channel bench took 32.5 CPU minutes and the startup bench 33.4 at the four corners.
+**Fix.** Each phase is now a flip-flop that is set and cleared at one count of the running frame's range, the counter's fifth bit counts only in range 1, and valid carries the conversion flag itself. The netlist has 13 flip-flops and 648 transistors, and the Icarus bench and the transistor-level check pass unchanged. The startup bench also reads five frames instead of seven, which is all that its row needs. In .ci/run on a clean clone of commit c05730f, still with the seven-frame startup bench, the channel bench took 32.5 CPU minutes and the startup bench 33.4 at the four corners. With five frames, .ci/run on a clean clone of commit 77b9f1f took 33.7 and 22.8, and of commit db0fb51 36.6 and 34.3 on a slower moment of the shared machine.
