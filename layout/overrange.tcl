@@ -256,6 +256,10 @@ set ytop [expr {$ycap + 2 * max([lindex $plate(xcbhi) 3], [lindex $plate(xcblo) 
 # Buses are packed onto tracks from the left. v1 has the track next to the row
 # to itself, so that its lanes are the shortest and cross no other bus, and vss
 # and vdd take the next two, so that only static buses pass under x_hi and x_lo.
+# vbn and vpre take the two after, each to the right edge, and a vss shield the
+# next, so that no switching bus runs beside them: vbn is the high-impedance
+# bias of the whole channel, and beside the rst and hold buses it took 15 fF
+# from their edges, which moved the channel's offset by -23 pA at tt, 70 C.
 
 set xleft  [expr {$xstart - 1.2}]
 set xright [expr {$xend + 1.2}]
@@ -267,7 +271,8 @@ dict for {net points} $lanes {
     lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 set spans [lsort -real -index 1 $spans]
-foreach net {vdd vss v1} {
+set static {v1 vss vdd vbn vpre}
+foreach net [lreverse $static] {
     set k [lsearch -index 0 $spans $net]
     set spans [linsert [lreplace $spans $k $k] 0 [lindex $spans $k]]
 }
@@ -275,10 +280,15 @@ set ends {}
 set last [dict create]
 foreach span $spans {
     lassign $span net x1 x2
+    if {[llength $ends] == [llength $static]} {
+        set yshield [expr {$ytrack - [llength $ends] * $pitch}]
+        lappend ends $xright
+    }
     set track 0
     while {$track < [llength $ends] && [lindex $ends $track] > $x1 - 1.0} {incr track}
     if {$track == [llength $ends]} {lappend ends $x2} else {lset ends $track $x2}
-    if {$net eq "v1"} {lset ends $track $xright}
+    if {$net in $static} {lset ends $track $xright}
+    if {$net in {vss vdd vbn vpre}} {set x2 $xright}
     set y [expr {$ytrack - $track * $pitch}]
     dict set bus $net $y
     rect m3 [expr {$x1 - 0.3}] [expr {$y - 0.2}] [expr {$x2 + 0.3}] [expr {$y + 0.2}]
@@ -296,6 +306,15 @@ foreach span $spans {
 # track, and a net with an earlier bus is joined to it in metal2 down its last
 # earlier lane. rst_loop runs on to the right edge of the cell.
 dict for {net points} $extra {
+    if {$net in $static} {
+        set y [dict get $bus $net]
+        foreach point $points {
+            lassign $point xl yl
+            rect m2 [expr {$xl - 0.14}] [expr {$y - 0.19}] [expr {$xl + 0.14}] [expr {$yl + 0.18}]
+            via 2 $xl $y
+        }
+        continue
+    }
     set xs [lmap point $points {lindex $point 0}]
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
@@ -341,6 +360,11 @@ set ybottom [expr {$ytrack - [llength $ends] * $pitch - 0.5}]
 ring $xleft $ybottom $xright $ytop
 via 2 $xleft [dict get $bus vss]
 via 1 $xleft [dict get $bus vss]
+rect m3 [expr {$xleft - 0.3}] [expr {$yshield - 0.2}] [expr {$xright + 0.3}] [expr {$yshield + 0.2}]
+foreach x [list $xleft $xright] {
+    via 2 $x $yshield
+    via 1 $x $yshield
+}
 
 foreach net {v1 vpre rst clamp sample vbn trip rst_loop vdd vss} {
     set y [dict get $bus $net]

@@ -56,3 +56,5 @@ The supply current at ff_70C rises by 44 nA, which is the leakage of the gate's 
 | ff_70C | 450.9 to 459.0 | 455.4 to 465.0 | 0.55 to 0.67 | 2.14 to 3.20 | 0 | 1 | 0 |
 
 The late trip of seed 4 at tt in the second cut is a solver event. The latch flips within one 0.9 ns time step while set and clear stay low, as z_lo falls through the inverter's threshold. The same draw on the second cut's extraction does not trip late with reltol = 1e-5 or with a maximum step of 1 ns, and its trip levels then move by less than 1 mV.
+
+The channel's buses were later arranged again, with vbn and vpre between static tracks (note "Offset: switching buses beside vbn in the drawn detector"). That note gives the levels of the layout that followed.
