@@ -194,6 +194,14 @@ def overrange_table(extracted):
     return "\n".join(lines)
 
 
+def inn_excursion(figures):
+    parts = []
+    for corner in CORNERS:
+        low, high = (figure(figures, "ranges", corner, name) for name in ("inn_low_v", "inn_high_v"))
+        parts.append(f"{low:.2f} to {high:.2f} V at {corner}")
+    return ", ".join(parts)
+
+
 CORE_ROWS = [("pm_reset_core", "Reset-loop phase margin, OTA and integrator", "deg", "{:.1f}"),
              ("a_s_sampler", "Attenuation a_s, CDS sampler", "V/V", "{:.4f}"),
              ("buffer_window", "Input window high edge, buffer", "V", "{:.3f}"),
@@ -244,6 +252,7 @@ def build(record):
         "core_table": core_table(run, core),
         "ranges_table": ranges_table(extracted, figures),
         "overrange_table": overrange_table(extracted),
+        "inn_excursion": inn_excursion(figures),
     }
     try:
         return text.format(**fields)

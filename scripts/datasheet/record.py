@@ -21,7 +21,7 @@ ROOT   = Path(__file__).resolve().parents[2]
 LOGS   = ["run.log", "post.log", "command.log"]
 
 # Benches whose printed figures the datasheet shows beyond the rows
-PRINTED = ["model", "logic", "flow"]
+PRINTED = ["model", "logic", "flow", "ranges"]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
