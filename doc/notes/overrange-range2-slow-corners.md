@@ -12,6 +12,12 @@
 | extracted | 1.39 us | 1.75 V | 1.12% of full scale |
 | schematic | 0.91 us | 1.38 V | 0.37% of full scale |
 
-With the drawn detector, the core is put back in reset (rst_loop) 0.48 us later. Removing the 14.6 fF between vbn and vpre from the extraction changed the error by only 0.002% of full scale, so that coupling is not the cause. Why the drawn detector trips later at the slow corner is not traced yet. The clear pulse (slow and clear_b) and the first stages' loads in the extraction are the next places to read.
+With the drawn detector, the core is put back in reset (rst_loop) 0.48 us later. Removing the 14.6 fF between vbn and vpre from the extraction changed the error by only 0.002% of full scale, so that coupling is not the cause. Why the drawn detector trips later at the slow corner has not been shown by simulation yet. Reading the extraction (the sum of the coupling capacitances on each net of build/layout/overrange.oriented.spice) points to the comparators' outputs:
+
+- z_lo carries 32.7 fF of wiring and z_hi 25.8 fF, because both run along the channel to the set gate at the right end of the row. The lower comparator sits at the far left.
+- z_lo falls when the comparator trips, pulled down by its 105 nA load alone. Over 0.9 V, that takes about 0.28 us.
+- slow carries 13.4 fF of wiring beside its 10 fF MIM, which lengthens the clear pulse.
+
+Both misses come from positive inputs, where v1 falls and the lower comparator trips. A minimum inverter beside each comparator, which would drive the long wire from z, is the first change to try. The result depends on a simulation of the drawn detector that has not been run.
 
 **Fix.** No fix has been attempted yet. Both rows stand in signoff/pending with these figures.
