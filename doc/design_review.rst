@@ -355,7 +355,7 @@ The measurements after revision 3 and a fresh review of the plan's Section 9 fou
 5. Gain ranges and overrange
 ============================
 
-The table gives the tests and status of the faults about the gain ranges and the overrange output. Status figures come from `signoff sim signoff/raktia.toml ranges` and `signoff sim signoff/raktia.toml overrange --samples 20` on a clone of commit 77b9f1f with the detector from its schematic and every other block extracted, as the channel's benches now run it, and from the .ci/run of commit 77b9f1f (detector extracted), as named.
+The table gives the tests and status of the faults about the gain ranges and the overrange output. Status figures come from the .ci/run on a clean clone of commit 2a7cdad, in which every block, the detector included, is simulated from its extraction. That run ended SIGNOFF FAIL on unmarked_error_r2 and overload_recovery_r2, which were not yet listed. Both now stand in signoff/pending (note "Overrange: range 2 at the slow corners with the drawn detector").
 
 .. list-table::
    :header-rows: 1
@@ -368,11 +368,11 @@ The table gives the tests and status of the faults about the gain ranges and the
    * - R36
      - Range rows at tt, ss_0C, ss_0C_lowcap and ff_70C.
      - gain_range1, gain_range2, inl_range1 and inl_range2 on the ranges bench.
-     - Met. Range 1 82.72 to 105.56 MOhm, range 2 21.93 to 27.94 MOhm, INL at most 0.126% and 0.152%.
+     - Met. Range 1 82.73 to 105.57 MOhm, range 2 21.92 to 27.94 MOhm, INL at most 0.132% and 0.134%.
    * - R37
      - The range rows run on the RTL deck, one transient a corner through ranges 0, 1 and 2 with a change between them, the first frame after each change judged.
      - CI bench times (scripts/ci/bench_times.py).
-     - The ranges bench took 26.0 CPU minutes at four corners in the .ci/run of commit 77b9f1f, and the whole .ci/run 25 min 35 s.
+     - Not met on this machine. The ranges bench took 77.4 CPU minutes at four corners in the .ci/run of commit 2a7cdad, and the whole .ci/run 86 min 22 s against 30 minutes. The same work had taken 25.9 CPU minutes and 27 min 2 s in the .ci/run of commit db0fb51, on a faster machine (note "CI time: the drawn detector on a slower machine").
    * - R39
      - Full scale 9 nA in range 2.
      - reset_level_range2 at every corner.
@@ -384,15 +384,15 @@ The table gives the tests and status of the faults about the gain ranges and the
    * - R43
      - An overrange output: a detector on v1 sets a latch that the sequencer copies into over.
      - unmarked_error_r0 to r2, inputs from -100 to +100 times full scale.
-     - Met. At most 0.72% of full scale.
+     - Met in ranges 0 and 1 (at most 0.92% of full scale, ss_0C_lowcap). Missed in range 2 at 1.577% (ss_0C_lowcap) and listed in signoff/pending.
    * - R44
      - Rows for no marked frame within full scale and every frame marked or within 1% of full scale; frames at 1.1 and 1.25 times full scale are in the bench.
      - over_in_range_r0 to r2 and unmarked_error_r0 to r2.
-     - Met at four corners.
+     - over_in_range_r0 to r2 met at four corners. unmarked_error_r2 is missed (R43).
    * - R45
      - The fold onset is the v1 level where a frame errs by 1% of full scale in the OTA's DC transfer; the trip levels lie between 440 and 476 mV.
      - fold_high, fold_low and fold_high_ff_lowvdd (ota bench, 20 draws); trip_high, trip_low, trip_high_ff_lowvdd and trip_in_range (overrange bench, 20 draws); trip_high_core and trip_low_core on the drawn detector.
-     - fold rows met. The drawn detector meets its window; its schematic, which carries the drawn trim, misses trip_low (433.0 mV) and trip_in_range, both listed in signoff/pending.
+     - Met. Over 20 draws the drawn detector trips at 454.4 to 464.7 mV above vpre and 451.6 to 463.4 mV below it at tt. The fold onsets are at least 488.4 mV and 493.2 mV (477.8 mV at ff, 1.62 V), and no draw trips in range.
    * - R46
      - over is taken at the frame's start and held through the frame.
      - Icarus bench with a stub of the detector's latch pulsing in each cycle.
@@ -408,9 +408,9 @@ The table gives the tests and status of the faults about the gain ranges and the
    * - R49
      - The detector also drives the core's reset (rst or trip), so a marked frame ends with the loop closed (note "Overrange: the frame after an overload at the slow corners").
      - overload_recovery_r0 to r2; the bench prints inn's range.
-     - Met, at most 0.46% of full scale.
+     - Met in ranges 0 and 1 (at most 0.81% of full scale, ss_0C). Missed in range 2 at 1.353% (ss_0C) and listed in signoff/pending.
    * - R50
      - The overrange levels ride in the range transient; the sequencer's netlist was timed and made smaller (note "Logic: the sequencer's netlist and the channel bench's time").
      - CI times.
-     - The channel bench took 33.7 and the startup bench 22.8 CPU minutes at four corners in the .ci/run of commit 77b9f1f.
+     - The channel bench took 93.1 and the startup bench 72.8 CPU minutes at four corners in the .ci/run of commit 2a7cdad on this machine, against 36.6 and 34.3 in the .ci/run of commit db0fb51.
 

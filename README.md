@@ -49,6 +49,8 @@ doc/datasheet.md gives every row at every corner, from the schematic and from th
 
 The last sign-off run recorded there is `signoff run signoff/raktia.toml`, made by .ci/run on a clean clone of commit a66f4d0 with an empty HOME. Its last line was SIGNOFF OPEN, and `signoff run signoff/core.toml` ended SIGNOFF PASS. Every row is met at every corner and condition it names with all five analog blocks extracted, except the buffer's low window edge (0.536 V at ss_0C against 0.40 V), which carries out_of_reach from three recorded attempts and stands in signoff/pending; the channel's INL at ss_0C_lowcap, which that edge serves, is met at 0.20%. The gain keeps 5.5% above its floor at ss_0C (42.21 MOhm). The noise row reads 1.67 to 2.39 pA over its 16 supply and temperature conditions (estimates, worst at ss, 1.62 V, 70 C), and both loop margins at least 58.3 degrees over theirs, with vclamp through 100 Ohm. The stretch row noise_stretch (model, 1.5 pA) is printed and not met, at 1.63 to 1.96 pA (note "Noise: the stretch row"). The transient check of the noise estimator (make noise-check, outside CI, last run on the schematic sampler and buffer) finds the estimate on the high side of 128 seeded frames by 1.26 to 2.2 times in variance (note "Noise: transient check of the estimator's transfers"). The sign-off run took 91.9 CPU minutes and 1042 s of wall time on 8 cores, and the whole of .ci/run 19 min 45 s. Two planted faults are caught by it (ota_latch and logic_valid_late) and three by signoff/core.toml (load_centroid, buffer_centroid and sampler_c2, which the drawn sampler's own row now catches, where it took four corners of the channel bench before).
 
+The gain ranges and the overrange output came after that record, and doc/datasheet.md has not been recorded again since. The .ci/run on a clean clone of commit 2a7cdad simulated every block from its extraction, the overrange detector included. The range rows, the offset row (-82.2 pA at tt and 70 C, mean - 3 sigma) and every other row were met at the four corners, except buffer_low and two overrange rows of range 2 at the slow corners: unmarked_error_r2 read 1.577% at ss_0C_lowcap and overload_recovery_r2 1.353% at ss_0C, against 1%. Both now stand in signoff/pending with their cause as far as traced (note "Overrange: range 2 at the slow corners with the drawn detector"). That .ci/run took 86 min 22 s on a slower machine, also listed there.
+
 ## 3. Set-up
 
 The project needs ngspice, Yosys, Magic, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME and the SKY130 PDK under $PDK_ROOT, a Python with the klayout module in $PYTHON_EXE (for the layout pictures), Python 3 for the packages of requirements.txt, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Raw files are read with spicelib, and the plots are drawn with matplotlib. The commands below set up what they need on a fresh clone: the Python environment under build/venv, the synthesised sequencer, its RTL compiled for Icarus, the drawn blocks and their extraction.
