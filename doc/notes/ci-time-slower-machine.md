@@ -11,4 +11,6 @@
 
 At db0fb51's own rate in its .ci/run (25.9 CPU minutes for four corners of 1095.5 us), 150 us takes about 53 s. The machine therefore accounts for a factor of about 2.5, and the detector's extraction for about 12%. A nominal run of the offset bench took about 50 s on this machine. In db0fb51's .ci/run the bench took 23.8 CPU minutes over 62 runs, about 23 s a run.
 
+The .ci/run of commit 5cf0bbb, on the same machine with no other runs beside it, took 61 min 56 s, and its sign-off of signoff/raktia.toml took 3287 s and 373.7 CPU minutes. During part of the 2a7cdad run, diagnostic simulations had run beside it.
+
 **Fix.** None yet. On this machine the 30-minute budget cannot be held without cutting the benches' work by more than half. The figure stands in signoff/pending. Remeasuring on a machine of db0fb51's speed, or shortening the longest single runs (the channel bench with the sequencer at transistor level and the ranges transient), are the ways open.
