@@ -288,7 +288,7 @@ foreach span $spans {
     while {$track < [llength $ends] && [lindex $ends $track] > $x1 - 1.0} {incr track}
     if {$track == [llength $ends]} {lappend ends $x2} else {lset ends $track $x2}
     if {$net in $static} {lset ends $track $xright}
-    if {$net in {vss vdd vbn vpre}} {set x2 $xright}
+    if {$net in [lrange $static 1 end]} {set x2 $xright}
     set y [expr {$ytrack - $track * $pitch}]
     dict set bus $net $y
     rect m3 [expr {$x1 - 0.3}] [expr {$y - 0.2}] [expr {$x2 + 0.3}] [expr {$y + 0.2}]
@@ -304,47 +304,43 @@ foreach span $spans {
 # Loop reset buses
 # A net that is last on its track extends its bus. Any other net takes a free
 # track, and a net with an earlier bus is joined to it in metal2 down its last
-# earlier lane. rst_loop runs on to the right edge of the cell.
+# earlier lane. rst_loop runs on to the right edge of the cell. The static nets
+# drop straight onto their buses, which run to the right edge.
 dict for {net points} $extra {
     if {$net in $static} {
         set y [dict get $bus $net]
-        foreach point $points {
-            lassign $point xl yl
-            rect m2 [expr {$xl - 0.14}] [expr {$y - 0.19}] [expr {$xl + 0.14}] [expr {$yl + 0.18}]
-            via 2 $xl $y
+    } else {
+        set xs [lmap point $points {lindex $point 0}]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {$net eq "rst_loop"} {set x2 $xright}
+        set track -1
+        set join {}
+        if {[dict exists $last $net]} {
+            lassign [dict get $last $net] shared end
+            if {[lindex $ends $shared] == $end} {
+                set track $shared
+                set x1 $end
+                lset ends $track $x2
+            } else {
+                set join [tcl::mathfunc::max {*}[lmap point [dict get $lanes $net] {lindex $point 0}]]
+                set x1 $join
+            }
         }
-        continue
-    }
-    set xs [lmap point $points {lindex $point 0}]
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    if {$net eq "rst_loop"} {set x2 $xright}
-    set track -1
-    set join {}
-    if {[dict exists $last $net]} {
-        lassign [dict get $last $net] shared end
-        if {[lindex $ends $shared] == $end} {
-            set track $shared
-            set x1 $end
-            lset ends $track $x2
-        } else {
-            set join [tcl::mathfunc::max {*}[lmap point [dict get $lanes $net] {lindex $point 0}]]
-            set x1 $join
+        if {$track < 0} {
+            set track 0
+            while {$track < [llength $ends] && [lindex $ends $track] > $x1 - 1.0} {incr track}
+            if {$track == [llength $ends]} {lappend ends $x2} else {lset ends $track $x2}
         }
+        set y [expr {$ytrack - $track * $pitch}]
+        rect m3 [expr {$x1 - 0.3}] [expr {$y - 0.2}] [expr {$x2 + 0.3}] [expr {$y + 0.2}]
+        if {$join ne {}} {
+            set yold [dict get $bus $net]
+            rect m2 [expr {$join - 0.14}] [expr {min($y, $yold) - 0.19}] [expr {$join + 0.14}] [expr {max($y, $yold) + 0.19}]
+            via 2 $join $y
+        }
+        if {![dict exists $bus $net]} {dict set bus $net $y}
     }
-    if {$track < 0} {
-        set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] > $x1 - 1.0} {incr track}
-        if {$track == [llength $ends]} {lappend ends $x2} else {lset ends $track $x2}
-    }
-    set y [expr {$ytrack - $track * $pitch}]
-    rect m3 [expr {$x1 - 0.3}] [expr {$y - 0.2}] [expr {$x2 + 0.3}] [expr {$y + 0.2}]
-    if {$join ne {}} {
-        set yold [dict get $bus $net]
-        rect m2 [expr {$join - 0.14}] [expr {min($y, $yold) - 0.19}] [expr {$join + 0.14}] [expr {max($y, $yold) + 0.19}]
-        via 2 $join $y
-    }
-    if {![dict exists $bus $net]} {dict set bus $net $y}
     foreach point $points {
         lassign $point xl yl
         rect m2 [expr {$xl - 0.14}] [expr {$y - 0.19}] [expr {$xl + 0.14}] [expr {$yl + 0.18}]
