@@ -16,8 +16,12 @@ vpsrc   vps  0     0.85
 rpre    vps  vpre  10k
 vclsrc  vcs  0     {0.5*vdd}
 rclamp  vcs  vclamp 100
+* The electrode is 0.5 pF of double layer in series with the solution's
+* resistance. The reset loop's margin depends on that resistance, so it is
+* a parameter: 100 kOhm as in every bench, swept with --at rsol=...
+.param rsol=100k
 vsol    sol  0     0.64
-rsol    sol  el    100k
+rsol    sol  el    {rsol}
 cdl     el   x     0.5p
 vrst    rst    0   {vdd}
 vclamp  clamp  0   0
