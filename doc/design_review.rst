@@ -346,10 +346,10 @@ The measurements after revision 3 and a fresh review of the plan's Section 9 fou
      - pm_reset, pm_integrate and pm_servo with vclamp through 100 Ohm.
      - Met. pm_servo 60.3 to 72.3 degrees at the four corners, and 59.4 degrees or more at the 16 conditions that the stability bench prints.
    * - R42 (electrode)
-     - The documents did not name the bench electrode, whose series resistance sets the reset loop's margin.
+     - No document named the bench electrode, whose series resistance sets the reset loop's margin.
      - Minor
-     - Datasheet Section 3 and README name 0.5 pF with 100 kOhm in series, and the failing resistances.
-     - None; documents only.
+     - Datasheet Section 3 and README name it, 0.5 pF with 100 kOhm, and where the margin fails.
+     - stability bench, rsol swept.
      - Written.
    * - R2 (again)
      - The buffer's low window edge, 0.514 V against 0.40 V at ss_0C.
